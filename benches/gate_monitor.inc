@@ -1,0 +1,61 @@
+* Gate-order monitor of the residue and technique benches (design review R2, R6).
+* Included after a bench's own .control block; it checks every transient plot that the
+* bench lists in the variable monitor_plots, prints gate_overlap and gate_order, and ends
+* the run with an error on any overlap or wrong order.
+.save v(xdut.g_sx0) v(xdut.g_sx1) v(xdut.g_sx2) v(xdut.g_st0) v(xdut.g_st1) v(xdut.g_pt0) v(xdut.g_pt1) v(xdut.g_pt2) v(xdut.g_pt3) v(xdut.g_sv0) v(xdut.g_sv1) v(xdut.g_sv2) v(xdut.g_ev0) v(xdut.g_ev1) v(xdut.g_ev2) v(xdut.g_ep0) v(xdut.g_ep1) v(xdut.g_ep2) v(xdut.g_em0) v(xdut.g_em1) v(xdut.g_em2) v(xdut.g_ez0) v(xdut.g_ez1) v(xdut.g_ez2) v(xdut.g_si0) v(xdut.g_si1) v(xdut.g_tt0) v(xdut.g_tt1) v(xdut.g_tp0) v(xdut.g_tp1) v(xdut.g_tm0) v(xdut.g_tm1) v(xdut.g_tz0) v(xdut.g_tz1) v(xdut.g_rs) v(xdut.g_ps0) v(xdut.g_ps1) v(xdut.g_ps2) v(xdut.g_ps3) v(xdut.g_po0) v(xdut.g_po1) v(xdut.g_po2) v(xdut.g_po3) v(xdut.g_p20) v(xdut.g_p21) v(xdut.g_p22) v(xdut.g_p23) v(xdut.orst) v(xdut.gape)
+.control
+let ov_orst_all = 0
+let ov_order_all = 0
+foreach p $monitor_plots
+setplot $p
+let vdd_v = vecmax(v(vdd))
+* A gate is 'on' above 20 % of VDD and 'off' below it; a late gate is 'moving' between 20 and 80 %.
+* ov_orst: ORST on while any switch gate is on. ov_order: inside the gap, a late (GAPL) gate of
+* an ending connection moving, and below the early (GAPE) gate of the same bank, which is still on;
+* or an MDAC1 feedback gate (GAPM) moving below an MDAC2 bottom-plate gate (GAPL) that is still on.
+let th = 0.2 * vdd_v
+let tl = 0.8 * vdd_v
+let anyg = 0 * time
+foreach g g_sx0 g_sx1 g_sx2 g_st0 g_st1 g_pt0 g_pt1 g_pt2 g_pt3 g_sv0 g_sv1 g_sv2 g_ev0 g_ev1 g_ev2 g_ep0 g_ep1 g_ep2 g_em0 g_em1 g_em2 g_ez0 g_ez1 g_ez2 g_si0 g_si1 g_tt0 g_tt1 g_tp0 g_tp1 g_tm0 g_tm1 g_tz0 g_tz1 g_rs g_ps0 g_ps1 g_ps2 g_ps3 g_po0 g_po1 g_po2 g_po3 g_p20 g_p21 g_p22 g_p23
+  let anyg = anyg + (v(xdut.$g) gt th)
+end
+let ov_orst = vecmax((v(xdut.orst) gt th) * anyg)
+* window: GAPE high, where connections end (they are made after the gap, where order is free)
+let gwin = v(xdut.gape) gt (0.5 * vdd_v)
+let ov_order = 0
+let ov_order = ov_order + vecmax((v(xdut.g_sx0) gt th) * (v(xdut.g_sv0) gt th) * (v(xdut.g_sv0) lt tl) * (v(xdut.g_sv0) lt v(xdut.g_sx0)) * gwin)
+let ov_order = ov_order + vecmax((v(xdut.g_sx1) gt th) * (v(xdut.g_sv1) gt th) * (v(xdut.g_sv1) lt tl) * (v(xdut.g_sv1) lt v(xdut.g_sx1)) * gwin)
+let ov_order = ov_order + vecmax((v(xdut.g_sx2) gt th) * (v(xdut.g_sv2) gt th) * (v(xdut.g_sv2) lt tl) * (v(xdut.g_sv2) lt v(xdut.g_sx2)) * gwin)
+let ov_order = ov_order + vecmax((v(xdut.g_st0) gt th) * (v(xdut.g_si0) gt th) * (v(xdut.g_si0) lt tl) * (v(xdut.g_si0) lt v(xdut.g_st0)) * gwin)
+let ov_order = ov_order + vecmax((v(xdut.g_st1) gt th) * (v(xdut.g_si1) gt th) * (v(xdut.g_si1) lt tl) * (v(xdut.g_si1) lt v(xdut.g_st1)) * gwin)
+let ov_order = ov_order + vecmax((v(xdut.g_pt0) gt th) * (v(xdut.g_po0) gt th) * (v(xdut.g_po0) lt tl) * (v(xdut.g_po0) lt v(xdut.g_pt0)) * gwin)
+let ov_order = ov_order + vecmax((v(xdut.g_pt1) gt th) * (v(xdut.g_po1) gt th) * (v(xdut.g_po1) lt tl) * (v(xdut.g_po1) lt v(xdut.g_pt1)) * gwin)
+let ov_order = ov_order + vecmax((v(xdut.g_pt2) gt th) * (v(xdut.g_po2) gt th) * (v(xdut.g_po2) lt tl) * (v(xdut.g_po2) lt v(xdut.g_pt2)) * gwin)
+let ov_order = ov_order + vecmax((v(xdut.g_pt3) gt th) * (v(xdut.g_po3) gt th) * (v(xdut.g_po3) lt tl) * (v(xdut.g_po3) lt v(xdut.g_pt3)) * gwin)
+* the main OTA's feedback (MDAC1 X and Cf, GAPM) opens after MDAC2's bottom plates (GAPL)
+let ov_order = ov_order + vecmax((v(xdut.g_po0) gt th) * (v(xdut.g_ev0) gt th) * (v(xdut.g_ev0) lt tl) * (v(xdut.g_ev0) lt v(xdut.g_po0)) * gwin)
+let ov_order = ov_order + vecmax((v(xdut.g_po1) gt th) * (v(xdut.g_ev0) gt th) * (v(xdut.g_ev0) lt tl) * (v(xdut.g_ev0) lt v(xdut.g_po1)) * gwin)
+let ov_order = ov_order + vecmax((v(xdut.g_po2) gt th) * (v(xdut.g_ev0) gt th) * (v(xdut.g_ev0) lt tl) * (v(xdut.g_ev0) lt v(xdut.g_po2)) * gwin)
+let ov_order = ov_order + vecmax((v(xdut.g_po3) gt th) * (v(xdut.g_ev0) gt th) * (v(xdut.g_ev0) lt tl) * (v(xdut.g_ev0) lt v(xdut.g_po3)) * gwin)
+let ov_order = ov_order + vecmax((v(xdut.g_po0) gt th) * (v(xdut.g_ev1) gt th) * (v(xdut.g_ev1) lt tl) * (v(xdut.g_ev1) lt v(xdut.g_po0)) * gwin)
+let ov_order = ov_order + vecmax((v(xdut.g_po1) gt th) * (v(xdut.g_ev1) gt th) * (v(xdut.g_ev1) lt tl) * (v(xdut.g_ev1) lt v(xdut.g_po1)) * gwin)
+let ov_order = ov_order + vecmax((v(xdut.g_po2) gt th) * (v(xdut.g_ev1) gt th) * (v(xdut.g_ev1) lt tl) * (v(xdut.g_ev1) lt v(xdut.g_po2)) * gwin)
+let ov_order = ov_order + vecmax((v(xdut.g_po3) gt th) * (v(xdut.g_ev1) gt th) * (v(xdut.g_ev1) lt tl) * (v(xdut.g_ev1) lt v(xdut.g_po3)) * gwin)
+let ov_order = ov_order + vecmax((v(xdut.g_po0) gt th) * (v(xdut.g_ev2) gt th) * (v(xdut.g_ev2) lt tl) * (v(xdut.g_ev2) lt v(xdut.g_po0)) * gwin)
+let ov_order = ov_order + vecmax((v(xdut.g_po1) gt th) * (v(xdut.g_ev2) gt th) * (v(xdut.g_ev2) lt tl) * (v(xdut.g_ev2) lt v(xdut.g_po1)) * gwin)
+let ov_order = ov_order + vecmax((v(xdut.g_po2) gt th) * (v(xdut.g_ev2) gt th) * (v(xdut.g_ev2) lt tl) * (v(xdut.g_ev2) lt v(xdut.g_po2)) * gwin)
+let ov_order = ov_order + vecmax((v(xdut.g_po3) gt th) * (v(xdut.g_ev2) gt th) * (v(xdut.g_ev2) lt tl) * (v(xdut.g_ev2) lt v(xdut.g_po3)) * gwin)
+let ov_orst_all = ov_orst_all + ov_orst
+let ov_order_all = ov_order_all + ov_order
+end
+echo "gate_overlap = $&ov_orst_all"
+echo "gate_order = $&ov_order_all"
+if ov_orst_all > 0
+  echo "gate monitor: ORST overlaps a switch gate (design review R2)"
+  quit 1
+end
+if ov_order_all > 0
+  echo "gate monitor: a connection ended in the wrong order (design review R6)"
+  quit 1
+end
+.endc

@@ -1,0 +1,135 @@
+* bhapre: the top of the IP. It wires the leaf cells together, runs the sequencer (logic/seq.sv)
+* through d_cosim with explicit bridges, and carries estimated wire loads until the core is drawn.
+* The benches .include this file; the d_cosim model "bhapre_seq" is defined by the deck, which
+* knows where the compiled sequencer lies ($ROOT/build/seq.vvp).
+*
+* Ports: VDD VSS, INP INN (analog input), REFP REFN VCM (references from the bench), CLK (slot
+* clock), RSTN (reset, low active), PCEN (1: pre-charged load, 0: load reset to VCM),
+* OUTP OUTN (residue), S2P S2N (stage-2 slot terminals of the MDAC2 banks), D1H D1L (the
+* decision of the residue on OUTP/OUTN: D = +1 if D1H, -1 if not D1L, else 0).
+.subckt bhapre VDD VSS INP INN REFP REFN VCM CLK RSTN PCEN OUTP OUTN S2P S2N D1H D1L
+
+* --- bias, clocks, threshold ladder, comparators
+xbias VDD VSS RSTN IBM IBS VCMX VCMS bias
+xclk VDD VSS CLK GAPE GAPL GAPM GAPD ORST STB SEQCK CK CKB clkgen
+xlad REFP REFN T3 T5 VSS ladder
+* high comparator: Vin > T5 - T3 = +Vref/4; low comparator: Vin > T3 - T5 = -Vref/4
+xcmph VDD VSS INP INN T5 T3 STB DH DHB comparator
+xcmpl VDD VSS INP INN T3 T5 STB DL DLB comparator
+
+* --- sequencer: one input vector {SEQCK, CLK, RSTN, PCEN, DH, DL} and one output vector of 32
+* enables (the first node of a vector list is the most significant bit); thresholds at VDD/2
+* with no unknown band, 0.1 ns on every bridge (design review R6)
+abrin [SEQCK CLK RSTN PCEN DH DL] [d_seqck d_clk d_rstn d_pcen d_dh d_dl] bhapre_in
+.model bhapre_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
+aseq [d_seqck d_clk d_rstn d_pcen d_dh d_dl]
++ [d_s1_2 d_s1_1 d_s1_0 d_ep_2 d_ep_1 d_ep_0 d_em_2 d_em_1 d_em_0 d_ez_2 d_ez_1 d_ez_0
++  d_si_1 d_si_0 d_tp_1 d_tp_0 d_tm_1 d_tm_0 d_tz_1 d_tz_0
++  d_p2_3 d_p2_2 d_p2_1 d_p2_0 d_pt_3 d_pt_2 d_pt_1 d_pt_0
++  d_rs d_pdn d_d1h d_d1l] bhapre_seq
+abrout [d_s1_2 d_s1_1 d_s1_0 d_ep_2 d_ep_1 d_ep_0 d_em_2 d_em_1 d_em_0 d_ez_2 d_ez_1 d_ez_0
++  d_si_1 d_si_0 d_tp_1 d_tp_0 d_tm_1 d_tm_0 d_tz_1 d_tz_0
++  d_p2_3 d_p2_2 d_p2_1 d_p2_0 d_pt_3 d_pt_2 d_pt_1 d_pt_0
++  d_rs d_pdn d_d1h d_d1l]
++ [en_s1_2 en_s1_1 en_s1_0 en_ep_2 en_ep_1 en_ep_0 en_em_2 en_em_1 en_em_0 en_ez_2 en_ez_1 en_ez_0
++  en_si_1 en_si_0 en_tp_1 en_tp_0 en_tm_1 en_tm_0 en_tz_1 en_tz_0
++  en_p2_3 en_p2_2 en_p2_1 en_p2_0 en_pt_3 en_pt_2 en_pt_1 en_pt_0
++  en_rs en_pdn D1H D1L] bhapre_out
+.model bhapre_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
+
+* --- main OTA and its three banks (MDAC1)
+xota VDD VSS XP XN OUTP OUTN VCM IBM ORST RSTN CK CKB ota_main
+* wire loads, estimated until the core is drawn: X bus 20 fF, OUT bus 60 fF a side
+cwxp XP VSS 20f
+cwxn XN VSS 20f
+cwop OUTP VSS 60f
+cwon OUTN VSS 60f
+
+* MDAC1 bank 0: samples in slots s = 0 mod 3, evaluates in s = 2 mod 3
+xm1b0 INP INN XP XN OUTP OUTN REFP REFN VCM VCMX VDD VSS g_sx0 g_sv0 g_ev0 g_ep0 g_em0 g_ez0 mdac1_bank
+xdsx0 VDD VSS en_s1_0 GAPE g_sx0 gb_sx0 drv
+xdsv0 VDD VSS en_s1_0 GAPL g_sv0 gb_sv0 drv
+xdev0 VDD VSS en_s1_2 GAPM g_ev0 gb_ev0 drv
+xdep0 VDD VSS en_ep_0 GAPL g_ep0 gb_ep0 drv
+xdem0 VDD VSS en_em_0 GAPL g_em0 gb_em0 drv
+xdez0 VDD VSS en_ez_0 GAPL g_ez0 gb_ez0 drv
+
+* MDAC1 bank 1: samples in slots s = 1 mod 3, evaluates in s = 0 mod 3
+xm1b1 INP INN XP XN OUTP OUTN REFP REFN VCM VCMX VDD VSS g_sx1 g_sv1 g_ev1 g_ep1 g_em1 g_ez1 mdac1_bank
+xdsx1 VDD VSS en_s1_1 GAPE g_sx1 gb_sx1 drv
+xdsv1 VDD VSS en_s1_1 GAPL g_sv1 gb_sv1 drv
+xdev1 VDD VSS en_s1_0 GAPM g_ev1 gb_ev1 drv
+xdep1 VDD VSS en_ep_1 GAPL g_ep1 gb_ep1 drv
+xdem1 VDD VSS en_em_1 GAPL g_em1 gb_em1 drv
+xdez1 VDD VSS en_ez_1 GAPL g_ez1 gb_ez1 drv
+
+* MDAC1 bank 2: samples in slots s = 2 mod 3, evaluates in s = 1 mod 3
+xm1b2 INP INN XP XN OUTP OUTN REFP REFN VCM VCMX VDD VSS g_sx2 g_sv2 g_ev2 g_ep2 g_em2 g_ez2 mdac1_bank
+xdsx2 VDD VSS en_s1_2 GAPE g_sx2 gb_sx2 drv
+xdsv2 VDD VSS en_s1_2 GAPL g_sv2 gb_sv2 drv
+xdev2 VDD VSS en_s1_1 GAPM g_ev2 gb_ev2 drv
+xdep2 VDD VSS en_ep_2 GAPL g_ep2 gb_ep2 drv
+xdem2 VDD VSS en_em_2 GAPL g_em2 gb_em2 drv
+xdez2 VDD VSS en_ez_2 GAPL g_ez2 gb_ez2 drv
+
+* --- summing OTA and its two banks
+xsum VDD VSS SXP SXN SOP SON VCM IBS PDN RSTN CK CKB ota_sum
+xdpdn VDD VSS en_pdn VSS PDN PDNB drv
+cwsxp SXP VSS 10f
+cwsxn SXN VSS 10f
+cwsop SOP VSS 40f
+cwson SON VSS 40f
+
+* sum bank 0: samples in slots s = 0 mod 2, transfers (ota_sum drives Vpre) in the next
+xsb0 INP INN SXP SXN SOP SON REFP REFN VCM VCMS VDD VSS g_si0 gb_si0 g_st0 gb_st0 g_tt0 gb_tt0 g_tp0 gb_tp0 g_tm0 gb_tm0 g_tz0 gb_tz0 sum_bank
+xdsi0 VDD VSS en_si_0 GAPL g_si0 gb_si0 drv
+xdst0 VDD VSS en_si_0 GAPE g_st0 gb_st0 drv
+xdtt0 VDD VSS en_si_1 GAPL g_tt0 gb_tt0 drv
+xdtp0 VDD VSS en_tp_0 GAPD g_tp0 gb_tp0 drv
+xdtm0 VDD VSS en_tm_0 GAPD g_tm0 gb_tm0 drv
+xdtz0 VDD VSS en_tz_0 GAPD g_tz0 gb_tz0 drv
+
+* sum bank 1: samples in slots s = 1 mod 2, transfers (ota_sum drives Vpre) in the next
+xsb1 INP INN SXP SXN SOP SON REFP REFN VCM VCMS VDD VSS g_si1 gb_si1 g_st1 gb_st1 g_tt1 gb_tt1 g_tp1 gb_tp1 g_tm1 gb_tm1 g_tz1 gb_tz1 sum_bank
+xdsi1 VDD VSS en_si_1 GAPL g_si1 gb_si1 drv
+xdst1 VDD VSS en_si_1 GAPE g_st1 gb_st1 drv
+xdtt1 VDD VSS en_si_0 GAPL g_tt1 gb_tt1 drv
+xdtp1 VDD VSS en_tp_1 GAPD g_tp1 gb_tp1 drv
+xdtm1 VDD VSS en_tm_1 GAPD g_tm1 gb_tm1 drv
+xdtz1 VDD VSS en_tz_1 GAPD g_tz1 gb_tz1 drv
+
+* --- the SOP/SON bus to VCM in the reset variant (PCEN = 0, ota_sum powered down): native
+* NMOS 32/0.5 as the other mid-rail switches (<= 100 ohm at ss_cold, benches/switch.sp)
+xmrsp SOP g_rs VCM VSS sky130_fd_pr__nfet_03v3_nvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xmrsn SON g_rs VCM VSS sky130_fd_pr__nfet_03v3_nvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
+xdrs VDD VSS en_rs GAPL g_rs gb_rs drv
+
+* MDAC2 bank 0: stage-2 slot s = 0 mod 4, pre-charge 1, sample (load of ota_main) 2, hold 3
+xm2b0 OUTP OUTN SOP SON S2P S2N VCM VDD VSS g_pt0 gb_pt0 g_ps0 gb_ps0 VSS VDD g_po0 gb_po0 g_p20 gb_p20 mdac2_bank
+xdpt0 VDD VSS en_pt_0 GAPE g_pt0 gb_pt0 drv
+xdps0 VDD VSS en_p2_1 GAPL g_ps0 gb_ps0 drv
+xdpo0 VDD VSS en_p2_2 GAPL g_po0 gb_po0 drv
+xdp20 VDD VSS en_p2_0 GAPL g_p20 gb_p20 drv
+
+* MDAC2 bank 1: stage-2 slot s = 1 mod 4, pre-charge 2, sample (load of ota_main) 3, hold 0
+xm2b1 OUTP OUTN SOP SON S2P S2N VCM VDD VSS g_pt1 gb_pt1 g_ps1 gb_ps1 VSS VDD g_po1 gb_po1 g_p21 gb_p21 mdac2_bank
+xdpt1 VDD VSS en_pt_1 GAPE g_pt1 gb_pt1 drv
+xdps1 VDD VSS en_p2_2 GAPL g_ps1 gb_ps1 drv
+xdpo1 VDD VSS en_p2_3 GAPL g_po1 gb_po1 drv
+xdp21 VDD VSS en_p2_1 GAPL g_p21 gb_p21 drv
+
+* MDAC2 bank 2: stage-2 slot s = 2 mod 4, pre-charge 3, sample (load of ota_main) 0, hold 1
+xm2b2 OUTP OUTN SOP SON S2P S2N VCM VDD VSS g_pt2 gb_pt2 g_ps2 gb_ps2 VSS VDD g_po2 gb_po2 g_p22 gb_p22 mdac2_bank
+xdpt2 VDD VSS en_pt_2 GAPE g_pt2 gb_pt2 drv
+xdps2 VDD VSS en_p2_3 GAPL g_ps2 gb_ps2 drv
+xdpo2 VDD VSS en_p2_0 GAPL g_po2 gb_po2 drv
+xdp22 VDD VSS en_p2_2 GAPL g_p22 gb_p22 drv
+
+* MDAC2 bank 3: stage-2 slot s = 3 mod 4, pre-charge 0, sample (load of ota_main) 1, hold 2
+xm2b3 OUTP OUTN SOP SON S2P S2N VCM VDD VSS g_pt3 gb_pt3 g_ps3 gb_ps3 VSS VDD g_po3 gb_po3 g_p23 gb_p23 mdac2_bank
+xdpt3 VDD VSS en_pt_3 GAPE g_pt3 gb_pt3 drv
+xdps3 VDD VSS en_p2_0 GAPL g_ps3 gb_ps3 drv
+xdpo3 VDD VSS en_p2_1 GAPL g_po3 gb_po3 drv
+xdp23 VDD VSS en_p2_3 GAPL g_p23 gb_p23 drv
+
+.ends bhapre

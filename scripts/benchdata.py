@@ -1,0 +1,55 @@
+"""Reading what the benches write: ngspice wrdata files and the figures echoed in run.log."""
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+
+def run_dir():
+    """The bench's run folder ($SIGNOFF_DIR), or the folder given on the command line."""
+    if len(sys.argv) > 1:
+        return Path(sys.argv[1])
+    d = os.environ.get("SIGNOFF_DIR")
+    if not d:
+        raise SystemExit("no run folder: SIGNOFF_DIR is not set")
+    return Path(d)
+
+
+def read_wrdata(path):
+    """A wrdata file written with wr_singlescale and wr_vecnames: {name: column}."""
+    path = Path(path)
+    if not path.is_file():
+        raise SystemExit(f"{path}: missing (the simulation did not finish)")
+    with path.open() as f:
+        names = f.readline().split()
+    data = np.loadtxt(path, skiprows=1, ndmin=2)
+    if data.shape[0] < 10 or data.shape[1] != len(names):
+        raise SystemExit(f"{path}: {data.shape[0]} rows, {data.shape[1]} columns for {len(names)} names")
+    if not np.all(np.isfinite(data)):
+        raise SystemExit(f"{path}: values that are not finite")
+    cols = {n.lower(): data[:, i] for i, n in enumerate(names)}
+    return cols
+
+
+def echoed(run_folder, name):
+    """The value the deck printed as 'name = number' in run.log (the last one)."""
+    log = Path(run_folder) / "run.log"
+    if not log.is_file():
+        raise SystemExit(f"{log}: missing")
+    found = re.findall(rf"^\s*{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log.read_text(), re.M)
+    if not found:
+        raise SystemExit(f"{log}: no value of {name}")
+    return float(found[-1])
+
+
+def at(t, y, when):
+    """y at the times 'when', by linear interpolation."""
+    return np.interp(when, t, y)
+
+
+def figure(name, value, fmt="{:.4f}"):
+    if not np.isfinite(value):
+        raise SystemExit(f"{name}: not finite")
+    print(f"{name} = " + fmt.format(value))

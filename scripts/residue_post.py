@@ -1,0 +1,87 @@
+"""Figures of the residue benches (benches/residue.sp, residue26.sp) from residue.dat.
+
+Sample s (slot 0 = the first after reset) is held at the CLK rise that ends slot s; its
+decision D leaves on D1H/D1L during slot s + 2, at whose end OUTP - OUTN is its residue, just
+before MDAC2's top plate opens. MDAC2 bank s mod 4 holds it through slot s + 3.
+
+  err_mv       max |e - mean(e)| over the counted samples, e = Vres - (2 Vin - D Vref)
+  err_held_mv  the same from the charge MDAC2 holds (bottom minus top plate, P minus N)
+  held_diff_mv |err_held_mv - err_mv| (design review R2: within 0.1 mV)
+  mem_mv_per_v slope of e(s) on the ideal residue of s - 1 (design review R2: < 0.5 mV/V)
+  cm_mv        drift of either OTA's output common mode from the first counted sample to the
+               last (design review R5: the bench fails above 1 mV)
+  d_errors     decisions that differ from the ideal +-Vref/4 thresholds, outside a +-60 mV band
+"""
+import numpy as np
+
+from benchdata import at, echoed, figure, read_wrdata, run_dir
+
+VREF = 0.6
+RESET_SLOTS = 3
+WARMUP = 6
+CM_LIMIT_MV = 1.0
+
+
+def main():
+    rd = run_dir()
+    w = read_wrdata(rd / "residue.dat")
+    T = echoed(rd, "tslot")
+    n = int(round(echoed(rd, "nslots")))
+    t = w["time"]
+    t0 = RESET_SLOTS * T
+    s = np.arange(n)
+    vin = at(t, w["v(vsp)"] - w["v(vsn)"], t0 + (s + 1) * T - 1e-9)
+    tr = t0 + (s + 3) * T - 0.1e-9
+    vres = at(t, w["v(outp)"] - w["v(outn)"], tr)
+    hi = at(t, w["v(d1h)"], tr)
+    lo = at(t, w["v(d1l)"], tr)
+    half = 0.5 * max(w["v(d1h)"].max(), w["v(d1l)"].max(), 1.0)
+    d = np.where(hi > half, 1, np.where(lo < half, -1, 0))
+    ideal = 2 * vin - d * VREF
+    e = vres - ideal
+    c = s >= WARMUP
+    if c.sum() < 24:
+        raise SystemExit(f"only {c.sum()} counted samples")
+    ec = e[c]
+    err_mv = np.max(np.abs(ec - ec.mean())) * 1e3
+
+    th = t0 + (s + 3) * T + 0.5 * T
+    held = np.zeros(n)
+    for k in range(n):
+        b = k % 4
+        vp = w[f"v(xdut.xm2b{b}.bp)"] - w[f"v(xdut.xm2b{b}.topp)"]
+        vn = w[f"v(xdut.xm2b{b}.bn)"] - w[f"v(xdut.xm2b{b}.topn)"]
+        held[k] = at(t, vp - vn, th[k])
+    eh = (held - ideal)[c]
+    err_held_mv = np.max(np.abs(eh - eh.mean())) * 1e3
+
+    # memory: error of sample s against the ideal residue of s - 1
+    prev = ideal[np.where(c)[0] - 1]
+    slope = np.polyfit(prev, ec, 1)[0] * 1e3
+
+    # output common modes: main OTA at the residue instants, ota_sum at the end of its transfer
+    cm_main = at(t, 0.5 * (w["v(outp)"] + w["v(outn)"]), tr[c])
+    cm_sum = at(t, 0.5 * (w["v(xdut.sop)"] + w["v(xdut.son)"]), (t0 + (s + 2) * T - 0.1e-9)[c])
+    cm_mv = 1e3 * max(abs(cm_main[0] - cm_main[-1]), abs(cm_sum[0] - cm_sum[-1]))
+
+    band = (np.abs(np.abs(vin) - VREF / 4) > 0.06)
+    dref = np.where(vin > VREF / 4, 1, np.where(vin < -VREF / 4, -1, 0))
+    d_errors = int(np.sum((d != dref) & band & c))
+
+    for k in np.where(c)[0]:
+        print(f"# sample {k:2d} vin {vin[k]*1e3:+8.2f} mV  D {d[k]:+d}  vres {vres[k]*1e3:+9.3f} mV"
+              f"  err {e[k]*1e3:+8.3f} mV  held err {(held[k]-ideal[k])*1e3:+8.3f} mV")
+    figure("err_mv", err_mv)
+    figure("err_mean_mv", ec.mean() * 1e3)
+    figure("err_held_mv", err_held_mv)
+    figure("held_diff_mv", abs(err_held_mv - err_mv))
+    figure("mem_mv_per_v", slope)
+    figure("cm_mv", cm_mv)
+    figure("cm_main_v", cm_main[0])
+    figure("d_errors", d_errors, "{:d}")
+    if cm_mv > CM_LIMIT_MV:
+        raise SystemExit(f"output common mode still moving by {cm_mv:.3f} mV after the warm-up (R5)")
+
+
+if __name__ == "__main__":
+    main()

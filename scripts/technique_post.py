@@ -1,0 +1,83 @@
+"""Figures of the technique bench (benches/technique.sp) from technique.dat: run A (PCEN = 1)
+from slot 3 tslot, run B (PCEN = 0, the load reset to VCM) from slot 27 tslot.
+
+Sample s evaluates in slot s + 2. Its evaluation starts at the end of that slot's gap (GAPL
+falling through VDD/2) and ends at the end of the slot.
+  step_mv     largest |XP - XN| in the first 2 ns of each evaluation
+  peak_mv     the same over the first 5 ns
+  settle_ns   longest time from the end of the gap until OUTP - OUTN stays within 1.2 mV of its
+              value at the end of the slot
+  sum_err_mv  largest |SO - (2.5 Vin - 1.5 D Vref)| at the end of the pre-charge slot (s + 1)
+  speedup_pct how much shorter settle_ns is than reset_settle_ns
+"""
+import numpy as np
+
+from benchdata import at, echoed, figure, read_wrdata, run_dir
+from settling import peak_abs, settling_time
+
+VREF = 0.6
+RESET_SLOTS = 3
+WARMUP = 6
+TAIL_SLOTS = 3
+TOL = 1.2e-3
+
+
+def gap_end(t, gapl, t_from, half):
+    """First fall of GAPL through half after t_from (linear interpolation)."""
+    i0 = np.searchsorted(t, t_from)
+    g = gapl[i0:] - half
+    k = np.nonzero((g[:-1] >= 0) & (g[1:] < 0))[0]
+    if k.size == 0:
+        raise SystemExit(f"no gap end after {t_from * 1e9:.1f} ns")
+    k = k[0] + i0
+    return t[k] + (t[k + 1] - t[k]) * (gapl[k] - half) / (gapl[k] - gapl[k + 1])
+
+
+def figures(w, T, n, first_slot):
+    t = w["time"]
+    half = 0.5 * np.max(w["v(xdut.gapl)"])
+    t0 = first_slot * T
+    x = w["v(xdut.xp)"] - w["v(xdut.xn)"]
+    out = w["v(outp)"] - w["v(outn)"]
+    so = w["v(xdut.sop)"] - w["v(xdut.son)"]
+    steps, peaks, settles, sum_errs = [], [], [], []
+    for s in range(WARMUP, n):
+        ts = t0 + (s + 2) * T
+        te = gap_end(t, w["v(xdut.gapl)"], ts, half)
+        tend = ts + T - 0.1e-9
+        steps.append(peak_abs(t, x, te, te + 2e-9))
+        peaks.append(peak_abs(t, x, te, te + 5e-9))
+        settles.append(settling_time(t, out, te, tend, TOL))
+        # the pre-charge target of sample s, with the decision the circuit took
+        vin = at(t, w["v(vsp)"] - w["v(vsn)"], t0 + (s + 1) * T - 1e-9)
+        tp = t0 + (s + 2) * T - 0.1e-9
+        dh = at(t, w["v(xdut.dh)"], tp) > half
+        dl = at(t, w["v(xdut.dl)"], tp) > half
+        d = 1 if dh else (-1 if not dl else 0)
+        sum_errs.append(abs(at(t, so, tp) - (2.5 * vin - 1.5 * d * VREF)))
+    return (1e3 * max(steps), 1e3 * max(peaks), 1e9 * max(settles), 1e3 * max(sum_errs),
+            steps, settles)
+
+
+def main():
+    rd = run_dir()
+    T = echoed(rd, "tslot")
+    n = int(round(echoed(rd, "nslots")))
+    w = read_wrdata(rd / "technique.dat")
+    pc = figures(w, T, n, RESET_SLOTS)
+    rs = figures(w, T, n, 2 * RESET_SLOTS + n + TAIL_SLOTS)
+    for k, (a, b, c, d) in enumerate(zip(pc[4], pc[5], rs[4], rs[5])):
+        print(f"# sample {k + WARMUP:2d}  step {a*1e3:7.2f} mV  settle {b*1e9:6.2f} ns"
+              f"   reset: step {c*1e3:7.2f} mV  settle {d*1e9:6.2f} ns")
+    figure("step_mv", pc[0])
+    figure("peak_mv", pc[1])
+    figure("settle_ns", pc[2])
+    figure("sum_err_mv", pc[3])
+    figure("reset_step_mv", rs[0])
+    figure("reset_peak_mv", rs[1])
+    figure("reset_settle_ns", rs[2])
+    figure("speedup_pct", 100.0 * (rs[2] - pc[2]) / rs[2])
+
+
+if __name__ == "__main__":
+    main()
