@@ -12,16 +12,23 @@ let vdd_v = vecmax(v(vdd))
 * A gate is 'on' above 20 % of VDD and 'off' below it; a late gate is 'moving' between 20 and 80 %.
 * ov_orst: ORST on while any switch gate is on. ov_order: inside the gap, a late (GAPL) gate of
 * an ending connection moving, and below the early (GAPE) gate of the same bank, which is still on;
-* or an MDAC1 feedback gate (GAPM) moving below an MDAC2 bottom-plate gate (GAPL) that is still on.
+* or an MDAC1 feedback gate (GAPM) moving below an MDAC2 bottom-plate gate (GAPL) that is still on;
+* or two reference switches of one bank on at once.
 let th = 0.2 * vdd_v
+let half_v = 0.5 * vdd_v
 let tl = 0.8 * vdd_v
 let anyg = 0 * time
 foreach g g_sx0 g_sx1 g_sx2 g_st0 g_st1 g_pt0 g_pt1 g_pt2 g_pt3 g_sv0 g_sv1 g_sv2 g_ev0 g_ev1 g_ev2 g_ep0 g_ep1 g_ep2 g_em0 g_em1 g_em2 g_ez0 g_ez1 g_ez2 g_si0 g_si1 g_tt0 g_tt1 g_tp0 g_tp1 g_tm0 g_tm1 g_tz0 g_tz1 g_rs g_ps0 g_ps1 g_ps2 g_ps3 g_po0 g_po1 g_po2 g_po3 g_p20 g_p21 g_p22 g_p23
   let anyg = anyg + (v(xdut.$g) gt th)
 end
 let ov_orst = vecmax((v(xdut.orst) gt th) * anyg)
-* window: GAPE high, where connections end (they are made after the gap, where order is free)
-let gwin = v(xdut.gape) gt (0.5 * vdd_v)
+* window: where connections end, from the CLK rise (GAPE high) until ORST rises; connections
+* are made after the gap, where their order is free. ORST's rise in the slot comes from its
+* second rise (the first slot after reset is not used).
+meas tran t_orst when v(xdut.orst)=$&half_v rise=2
+let orst_ph = t_orst - tslot * floor(t_orst / tslot)
+let tph = time - tslot * floor(time / tslot)
+let gwin = (v(xdut.gape) gt half_v) * (tph lt orst_ph)
 let ov_order = 0
 let ov_order = ov_order + vecmax((v(xdut.g_sx0) gt th) * (v(xdut.g_sv0) gt th) * (v(xdut.g_sv0) lt tl) * (v(xdut.g_sv0) lt v(xdut.g_sx0)) * gwin)
 let ov_order = ov_order + vecmax((v(xdut.g_sx1) gt th) * (v(xdut.g_sv1) gt th) * (v(xdut.g_sv1) lt tl) * (v(xdut.g_sv1) lt v(xdut.g_sx1)) * gwin)
@@ -45,6 +52,14 @@ let ov_order = ov_order + vecmax((v(xdut.g_po0) gt th) * (v(xdut.g_ev2) gt th) *
 let ov_order = ov_order + vecmax((v(xdut.g_po1) gt th) * (v(xdut.g_ev2) gt th) * (v(xdut.g_ev2) lt tl) * (v(xdut.g_ev2) lt v(xdut.g_po1)) * gwin)
 let ov_order = ov_order + vecmax((v(xdut.g_po2) gt th) * (v(xdut.g_ev2) gt th) * (v(xdut.g_ev2) lt tl) * (v(xdut.g_ev2) lt v(xdut.g_po2)) * gwin)
 let ov_order = ov_order + vecmax((v(xdut.g_po3) gt th) * (v(xdut.g_ev2) gt th) * (v(xdut.g_ev2) lt tl) * (v(xdut.g_ev2) lt v(xdut.g_po3)) * gwin)
+* at most one reference switch of a bank on at a time (break-before-make, design review R6)
+let ov_refs = 0
+let ov_refs = ov_refs + vecmax(((v(xdut.g_ep0) gt th) + (v(xdut.g_em0) gt th) + (v(xdut.g_ez0) gt th)) gt 1)
+let ov_refs = ov_refs + vecmax(((v(xdut.g_ep1) gt th) + (v(xdut.g_em1) gt th) + (v(xdut.g_ez1) gt th)) gt 1)
+let ov_refs = ov_refs + vecmax(((v(xdut.g_ep2) gt th) + (v(xdut.g_em2) gt th) + (v(xdut.g_ez2) gt th)) gt 1)
+let ov_refs = ov_refs + vecmax(((v(xdut.g_tp0) gt th) + (v(xdut.g_tm0) gt th) + (v(xdut.g_tz0) gt th)) gt 1)
+let ov_refs = ov_refs + vecmax(((v(xdut.g_tp1) gt th) + (v(xdut.g_tm1) gt th) + (v(xdut.g_tz1) gt th)) gt 1)
+let ov_order = ov_order + ov_refs
 let ov_orst_all = ov_orst_all + ov_orst
 let ov_order_all = ov_order_all + ov_order
 end

@@ -1,17 +1,21 @@
 * ota_main: main OTA of MDAC1 (Bhapre)
 * PMOS-input (LVT) folded-cascode first stage, class-A NMOS second stage,
-* RC Miller compensation, first-stage output common mode held by a current-replica loop,
-* switched-capacitor CMFB on the output (CK: refresh capacitor on the outputs, inside the gap;
-* CKB: refresh capacitor on VCM / VBPL). Fully differential: OUTP - OUTN = -A (XP - XN).
-* ORST (and RSTN low) equalize OUTP-OUTN, XP-XN and the first-stage outputs (Miller nodes);
-* the Miller-node short is held about 1 ns past the fall of ORST, so that it is still on when
-* the pre-charged load is connected at the end of the gap (design review R3).
-* RSTN low also presets the CMFB charges (CTLS to VBPL, outputs to VCM) (design review R5).
-* IBM: bias input, a diode-connected PMOS; the bias cell sinks 20 uA out of it.
+* RC Miller compensation, first-stage output common mode held by its own current-replica loop,
+* switched-capacitor CMFB on the output (CK: refresh capacitors on the outputs and CTLS, inside
+* the gap; CKB: refresh capacitors on VCM and VBPLF). Fully differential: OUTP - OUTN = -A (XP - XN).
+* ORST (and RSTN low) short OUTP-OUTN, XP-XN and the Miller nodes (first-stage outputs V1P-V1N
+* and the Rz-Cc junctions MP-MN). The Miller-node shorts (EQM) are held past the fall of ORST
+* (1.1 to 2.5 ns past the end of the gap over the corners) so that they are still on when the
+* pre-charged load is connected: the output step then charges Cc without steering the second
+* stage, and the evaluation starts from neutral Miller nodes (design review R3). The output and
+* input shorts follow ORST exactly (R2).
+* RSTN low also presets the CMFB charges (CTLS to VBPLF, outputs to VCM) (design review R5).
+* IBM: bias input, a diode-connected PMOS (V(IBM) ~ 0.6 V at tt); the bias cell sinks 20 uA out of it.
 .subckt ota_main VDD VSS XP XN OUTP OUTN VCM IBM ORST RSTN CK CKB
 
 *** bias (all currents are ratios of the 20 uA drawn from IBM) ***
-* IBM diode: 4 units of 4/1 (5 uA a unit; equal fingers make the mirror ratios exact), gm/Id ~ 10 keeps V(IBM) ~ 0.6 V
+* IBM diode: 4 units of 4/1 (5 uA a unit; equal fingers make the mirror ratios exact);
+* gm/Id ~ 10 keeps V(IBM) at 0.63 V (tt), 0.43 V (ss_cold), 0.81 V (ff_hot)
 XMB0 IBM IBM VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * 20 uA into the NMOS bias diode VBN
 XMB1 VBN IBM VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32.58 ps=32.58
@@ -19,13 +23,13 @@ XMB1 VBN IBM VDD VDD sky130_fd_pr__pfet_01v8 w=16 l=1 nf=4 ad=4.64 as=4.64 pd=32
 XMB2 VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 10 uA into the NMOS cascode bias diode
 XMB5 VCN IBM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* NMOS cascode bias: long weak diode, Vgs ~ 1.3 V = cascode Vgs + ~0.45 V on the fold sinks
+* NMOS cascode bias: long weak diode, Vgs ~ 1.34 V = cascode Vgs + ~0.47 V on the fold sinks
 XMB6 VCN VCN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=2.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* 10 uA out of the PMOS cascode bias diode
+* ~9 uA out of the PMOS cascode bias diode
 XMB7 VCP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58
-* PMOS cascode bias: LVT diode, Vsg ~ 1.0 V = LVT cascode Vsg + ~0.4 V on the top sources
+* PMOS cascode bias: long LVT diode, Vsg ~ 1.2 V = LVT cascode Vsg + ~0.5 V on the top sources
 XMB8 VCP VCP VDD VDD sky130_fd_pr__pfet_01v8_lvt w=0.8 l=1.5 ad=0.23 as=0.23 pd=2.18 ps=2.18
-* 10 uA out of the top-source diode
+* ~9 uA out of the top-source diode
 XMB9 VBT VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58
 * top-source diode: gm/Id ~ 5 (low gm for low noise of the top sources), L = 2 for matching
 XMB10 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -33,44 +37,46 @@ XMB10 VBT VBT VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps
 *** first stage ***
 * tail: 35 uA (7 units)
 XM0 TAIL IBM VDD VDD sky130_fd_pr__pfet_01v8 w=28 l=1 nf=7 ad=8.12 as=8.12 pd=56.58 ps=56.58
-* input pair: LVT for the 0.5 V input common mode; 17.5 uA each at gm/Id ~ 10 (gm ~ 0.17 mS);
+* input pair: LVT for the 0.5 V input common mode; 17 uA each at gm/Id ~ 10 (gm ~ 0.18 mS);
 * L = 1 and W*L = 18 um2: the pair's sigma(Vt) ~ 2.6 mV (kit mismatch), the largest offset term.
 * Drains cross to the opposite fold so that OUTP - OUTN = -A (XP - XN)
 XM1P FN XP TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
 XM1N FP XN TAIL VDD sky130_fd_pr__pfet_01v8_lvt w=18 l=1 ad=5.22 as=5.22 pd=36.58 ps=36.58
-* fold sinks: 40 uA each (input 17.5 + cascode 22.5), all set by the first-stage CM loop (VCF);
-* L = 2 for mismatch and output resistance, gm/Id ~ 5 (low gm: they are the largest noise source)
-XMKP FP VCF VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.39 as=1.39 pd=10.18 ps=10.18
-XMKN FN VCF VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.39 as=1.39 pd=10.18 ps=10.18
-* NMOS cascodes: 22.5 uA each (more than the 17.5 uA an input can steer, so the first stage
-* stays linear to a full tail swing); L = 0.5 for gm*ro ~ 80
+* fold sinks: input + cascode current (27.6 uA each at tt: 17.1 + 10.5), all set by the
+* first-stage CM loop (VCF); L = 2 for mismatch and output resistance, gm/Id ~ 5 (low gm: they
+* are the largest noise source)
+XMKP FP VCF VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=2 ad=0.99 as=0.99 pd=7.38 ps=7.38
+XMKN FN VCF VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=2 ad=0.99 as=0.99 pd=7.38 ps=7.38
+* NMOS cascodes: the top-source current (10.5 uA at tt): the first stage's output current clips
+* there (~ +-150 mV differential in); more cascode current would add sink and top-source noise;
+* L = 0.5 for gm*ro ~ 50
 XMCP V1P VCN FP VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.52 as=0.52 pd=4.18 ps=4.18
 XMCN V1N VCN FN VSS sky130_fd_pr__nfet_01v8 w=1.8 l=0.5 ad=0.52 as=0.52 pd=4.18 ps=4.18
-* PMOS cascodes: LVT for headroom at ss_cold, 22.5 uA each
+* PMOS cascodes: LVT for headroom at ss_cold
 XMPCP V1P VCP TP VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
 XMPCN V1N VCP TN VDD sky130_fd_pr__pfet_01v8_lvt w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58
-* top current sources: 22.5 uA each, 2.25 x the VBT diode (gm/Id ~ 5)
-XM5P TP VBT VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
-XM5N TN VBT VDD VDD sky130_fd_pr__pfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* top current sources: 1.25 x the VBT diode (10.5 uA each at tt, gm/Id ~ 5)
+XM5P TP VBT VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XM5N TN VBT VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 *** first-stage output common mode: current-replica loop ***
-* sense devices: one 1/0.5 finger each, 1/20 of M2P/M2N (20 fingers); their summed current
-* (20 uA) flows in the diode VBPL, two fingers of the loads' 1.8/0.5 unit, so VBPL is the load
-* gate voltage that carries the second-stage current. VBPL is mirrored (x1.5) into the sink
-* diode VCF. The loop holds V1 CM where the sinks carry exactly input + cascode current (30 uA),
-* which puts 10 uA in each sense finger, i.e. 200 uA in M2P/M2N, and matches the loads to it.
+* sense devices: one 1/0.5 finger each, a copy of one of the 20 fingers of M2P/M2N; their summed
+* current flows in the diode VBPL (two units of the loads' 1.8/0.5), which is mirrored x1.5 into the
+* sink diode VCF. The loop holds V1 CM where the fold sinks carry exactly input + cascode current
+* (~28 uA each), i.e. ~10 uA in each sense finger and 200 uA in M2P/M2N; VBPL is then the load gate
+* voltage for that current, the nominal level of the CMFB node CTL.
 XMSSP VBPL V1P VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMSSN VBPL V1N VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * load replica diode: 2 units of 1.8/0.5
 XMDS VBPL VBPL VDD VDD sky130_fd_pr__pfet_01v8 w=3.6 l=0.5 nf=2 ad=1.04 as=1.04 pd=7.78 ps=7.78
-* VBPLF: VBPL low-pass filtered (~50 ns, 100 kOhm poly and a 0.5 pF PMOS gate to VDD): the quiet reference of the CMFB refresh capacitors and of
-* the RSTN preset (VBPL itself moves with every V1 CM kick in the gap)
-XRF VBPL VBPLF VSS sky130_fd_pr__res_high_po w=0.35 l=108
+* VBPLF: VBPL low-pass filtered (~13 ns: 25 kOhm poly, 0.5 pF PMOS gate to VDD), the quiet
+* reference of the CMFB refresh capacitors and of the RSTN preset (VBPL moves with V1 CM kicks in the gap)
+XRF VBPL VBPLF VSS sky130_fd_pr__res_high_po w=0.35 l=27
 XCF VDD VBPLF VDD VDD sky130_fd_pr__pfet_01v8 w=7.7 l=7.7 ad=2.23 as=2.23 pd=15.98 ps=15.98
-* mirror into the sink diode: 4 units, 40 uA
-XMCF VCF VBPL VDD VDD sky130_fd_pr__pfet_01v8 w=7.2 l=0.5 nf=4 ad=2.09 as=2.09 pd=14.98 ps=14.98
+* mirror into the sink diode: 3 units (x1.5)
+XMCF VCF VBPL VDD VDD sky130_fd_pr__pfet_01v8 w=5.4 l=0.5 nf=3 ad=1.57 as=1.57 pd=11.38 ps=11.38
 * sink diode: same W, L and current as each fold sink
-XMDN VCF VCF VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.39 as=1.39 pd=10.18 ps=10.18
+XMDN VCF VCF VSS VSS sky130_fd_pr__nfet_01v8 w=3.4 l=2 ad=0.99 as=0.99 pd=7.38 ps=7.38
 
 *** second stage ***
 * NMOS common source: 200 uA each at gm/Id ~ 9 (gm2 ~ 1.9 mS for the second pole); L = 0.5 so
@@ -78,13 +84,17 @@ XMDN VCF VCF VSS VSS sky130_fd_pr__nfet_01v8 w=4.8 l=2 ad=1.39 as=1.39 pd=10.18 
 * 20 fingers of the sense unit 1/0.5
 XM2P OUTP V1P VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 XM2N OUTN V1N VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* PMOS loads: 20 units of 1.8/0.5 (gm/Id ~ 7), 200 uA each at CTL = VBPL; the whole load is on
-* the CMFB node so that its gm (~1.3 mS) makes the CM error of a current mismatch small
-XM3P OUTP CTL VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.5 nf=20 ad=10.44 as=10.44 pd=72.58 ps=72.58
-XM3N OUTN CTL VDD VDD sky130_fd_pr__pfet_01v8 w=36 l=0.5 nf=20 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* PMOS loads: 21 units of 1.8/0.5 (gm/Id ~ 7) against the 20 fingers of M2: the extra unit
+* makes up for M2 carrying ~5..12 % more than 20 sense fingers (its Vds ~ 0.9 V, theirs = VBPL
+* ~ 0.4..0.8 V) and for the loads' lower Vsd, so that CTL sits near VBPL (output CM near VCM);
+* the whole load is on the CMFB node so that its gm (~1.4 mS) keeps the CM error of a current
+* mismatch small
+XM3P OUTP CTL VDD VDD sky130_fd_pr__pfet_01v8 w=37.8 l=0.5 nf=21 ad=10.96 as=10.96 pd=76.18 ps=76.18
+XM3N OUTN CTL VDD VDD sky130_fd_pr__pfet_01v8 w=37.8 l=0.5 nf=21 ad=10.96 as=10.96 pd=76.18 ps=76.18
 
 *** compensation: Rz in series with Cc from V1 to OUT ***
-* Cc = 0.16 pF: GBW = gm1 / (2 pi Cc) ~ 120 MHz, and small enough that Co stays <= 0.25 pF
+* Cc = 0.16 pF: GBW = gm1 / (2 pi Cc) ~ 130 MHz into 1.3 pF, and small enough that Co (Cc counts in
+* it, the Miller nodes being held at the load connection) stays ~0.23 pF; Rz ~ 2.8 kOhm for phase margin
 XRZP V1P MP VSS sky130_fd_pr__res_high_po w=0.35 l=2
 XRZN V1N MN VSS sky130_fd_pr__res_high_po w=0.35 l=2
 XCCP OUTP MP sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
@@ -100,20 +110,24 @@ XC1N OUTN CTLS sky130_fd_pr__cap_mim_m3_1 w=3.2 l=3.2
 * wire/plate load, estimated until extracted
 CPC1 CTLS VSS 2f
 * refresh capacitors, 80 fF each: on the outputs and CTLS during CK (inside the gap, so they do
-* not load the output in evaluation), on VCM and VBPL during CKB; 4 x C1 takes 80 % of a CM
-* error (start-up, switch charge) out in each slot
+* not load the output in evaluation), on VCM and VBPLF during CKB; 4 x C1 speeds up the slot-by-slot
+* convergence of the output CM after RSTN (about x0.2..0.4 of the error a slot)
 XC2P AP BP sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
 XC2N AN BN sky130_fd_pr__cap_mim_m3_1 w=6.3 l=6.3
 * wire/plate load, estimated until extracted
 CPC2P BP VSS 4f
 CPC2N BN VSS 4f
-* refresh switches: native NMOS (mid-rail), minimum width, long L for low leakage from the outputs
+* refresh switches: native NMOS (mid-rail), minimum width; L = 0.9 on the output side for low
+* leakage from the outputs, L = 0.5 (least charge) on the CTLS side
 XSAP1 OUTP CK AP VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSAN1 OUTN CK AN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSAP2 VCM CKB AP VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSAN2 VCM CKB AN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSBP1 CTLS CK BP VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XSBN1 CTLS CK BN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSBP1 CTLS CK BP VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XSBN1 CTLS CK BN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* dummy on CKB at CTLS: takes back the channel charge the two CTLS switches leave on CTLS when CK
+* falls (CTLS is a small node, C1 = 20 fF: 1 fC is ~25 mV of output CM)
+XSBD CTLS CKB CTLS VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSBP2 VBPLF CKB BP VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XSBN2 VBPLF CKB BN VSS sky130_fd_pr__nfet_03v3_nvt w=0.42 l=0.9 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * common-mode loop probe point (0 V and 0 A: the loop bench alters their ac values)
@@ -121,7 +135,7 @@ VCMP CTL CTLS 0
 ICMP VSS CTL 0
 
 *** reset and equalization ***
-* RST = not RSTN; EQ = ORST or RST; EQM = EQ with its fall delayed ~1 ns (Miller-node short)
+* RST = not RSTN; EQ = ORST or RST; EQM = EQ with its fall delayed (Miller-node shorts)
 XIR1P RST RSTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIR1N RST RSTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * NOR(ORST, RST) = EQB
@@ -131,11 +145,13 @@ XNON1 EQB ORST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XNON2 EQB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIEP EQ EQB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XIEN EQ EQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* fall-delay stage: fast pull-up, 10 uA pull-down (mirror of VBN) discharging DLY
+* fall-delay stage: fast pull-up, 10 uA pull-down (mirror of VBN, so the delay follows the bias,
+* not the corner's inverter speed) discharging DLY
 XDLP DLY EQB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XDLN DLY EQB DLS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XDLI DLS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58
-* delay capacitor: ~1 ns at 10 uA over ~0.9 V
+* delay capacitor (12.5 fF): EQM falls 1.6 / 2.5 / 1.15 / 2.0 ns after the end of the gap (tt /
+* ss_cold / ff_hot / ss_hot), i.e. after the pre-charged load is on
 XCDL DLY VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
 XIM1P EQMB DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIM1N EQMB DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
@@ -152,14 +168,15 @@ XEM V1P EQM V1N VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.
 * Rz-Cc junction short: takes the Cc charge of the output step directly, so that it does not flow
 * through Rz into V1 (the V1 short alone leaves ~25 mV on V1 for ~0.5 ns at a 0.6 V step)
 XEMC MP EQM MN VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* dummies on EQMB at each end of the two shorts (0.3 x the switch, sized on the tt transient): they
-* cancel most of the common-mode channel
-* charge that would kick V1 (and through M2 the output CM) at each edge of EQM
-XDM1P V1P EQMB V1P VSS sky130_fd_pr__nfet_03v3_nvt w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XDM1N V1N EQMB V1N VSS sky130_fd_pr__nfet_03v3_nvt w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XDMCP MP EQMB MP VSS sky130_fd_pr__nfet_03v3_nvt w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-XDMCN MN EQMB MN VSS sky130_fd_pr__nfet_03v3_nvt w=2.4 l=0.5 ad=0.7 as=0.7 pd=5.38 ps=5.38
-* RSTN low: CMFB sense node to its nominal level, outputs to VCM (LVT transmission gates)
+* half-size dummies on EQMB at each end of the two shorts: they cancel the channel charge that
+* would kick V1 CM (and through M2 the output CM) at each edge of EQM; uncancelled, the kick
+* inside CK is taken up by the CMFB refresh and shifts the output CM by +20..+40 mV
+XDM1P V1P EQMB V1P VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDM1N V1N EQMB V1N VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDMCP MP EQMB MP VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDMCN MN EQMB MN VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* RSTN low: CMFB sense node to its nominal level (LVT NMOS at ~0.6 V), outputs to VCM (LVT
+* transmission gates, mid-rail)
 XRCT CTLS RST VBPLF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XROPN OUTP RST VCM VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XROPP OUTP RSTN VCM VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58

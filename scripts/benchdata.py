@@ -53,3 +53,11 @@ def figure(name, value, fmt="{:.4f}"):
     if not np.isfinite(value):
         raise SystemExit(f"{name}: not finite")
     print(f"{name} = " + fmt.format(value))
+
+
+def require_gate_monitor(run_folder):
+    """The gate-order monitor (benches/gate_monitor.inc) must have run and found nothing."""
+    for name in ("gate_overlap", "gate_order"):
+        v = echoed(run_folder, name)
+        if v != 0:
+            raise SystemExit(f"gate-order monitor: {name} = {v:g} (design review R2, R6)")

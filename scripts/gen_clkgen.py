@@ -7,7 +7,7 @@ import sys
 
 # tap table (chain node index; even = CLK's polarity, odd = inverted)
 N = int(sys.argv[1]) if len(sys.argv) > 1 else 43
-K = dict(k06=8, k03=2, k05=6, k08=7, k09=10, k10=10, k20=23, k21=24, k25=29, k35=43, morst=6, k20o=23)
+K = dict(k06=8, k03=2, k05=6, k08=7, k09=10, k10=4, k20=23, k21=24, k25=29, k35=43, morst=6, k20o=23)
 for a in sys.argv[2:]:
     k, v = a.split("=")
     K[k] = int(v)
@@ -110,7 +110,10 @@ for name, kind, a, b, fn, text in outs:
 for name, tap, fn, text in (
         ("STB", K["k05"], 2.0, f"STB = D{K['k05']}: CLK delayed ~0.5 ns, high half a period (>= 5 ns, falls before the\n"
          "next CLK rise); two comparator strobes and wire, 50 fF: last nfet 2"),
-        ("SEQCK", K["k10"], 1.0, f"SEQCK = D{K['k10']}: CLK delayed ~1.0 ns, a square wave inside the gap; one bridge\n"
+        ("SEQCK", K["k10"], 1.0, f"SEQCK = D{K['k10']}: CLK delayed ~0.65 ns, a square wave; the enables it moves arrive after\n"
+         "every gap signal has risen, and well before the comparators decide (an input of the\n"
+         "sequencer that changes within d_cosim's delay of an output change can lose that change,\n"
+         "docs/failures.md 28); one bridge\n"
          "input and wire, 15 fF: last nfet 1")):
     com(text + "\n(an inverter 1/2.5 stands in for the gate of the other paths)")
     L += inv(name + "0", f"D{tap}", name + "_g", 1.0, 2.5)
@@ -134,7 +137,7 @@ print("""* clkgen: clock phases of Bhapre from the bench's CLK, by inverter dela
 *   GAPD  high 0.3 .. 3.5 ns      sum_bank's D-dependent Cref switches
 *   STB   rises 0.5 ns, high half a period: comparator strobe
 *   ORST  high ~1.2 .. 2.0 ns     from GAPM's own output (design review R2)
-*   SEQCK rises ~1.0 ns, square:  sequencer clock (through a bridge)
+*   SEQCK rises ~0.65 ns, square: sequencer clock (through a bridge)
 *   CK    high ~1.0 .. 1.85 ns, CKB its non-overlapping complement (low ~0.7 .. 2.2 ns)
 * Full-swing CMOS outputs, edges <= 0.2 ns (10-90 %) into their fan-out.
 .subckt clkgen VDD VSS CLK GAPE GAPL GAPM GAPD ORST STB SEQCK CK CKB""")

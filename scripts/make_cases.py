@@ -21,11 +21,14 @@ T_RAMP = 2e-9
 
 # Code crossings at +-149 / +-151 mV (thresholds at +-150 mV), full scale +-0.6 V and 0, with
 # the extremes alternating so that each residue follows a large one of the other sign
-# (memory test of design review R2).
-RESIDUE = [0.151, -0.6, -0.151, 0.6, 0.149, -0.6, -0.149, 0.6,
-           0.0, -0.6, 0.151, 0.6, -0.149, -0.6, 0.149, 0.6,
-           -0.151, 0.0, 0.6, 0.151, -0.6, -0.149, 0.6, 0.149,
-           -0.6, 0.0, 0.6, -0.151]
+# (memory test of design review R2). The residue case repeats this period from slot 0 on, the
+# warm-up being the period's last slots, so that the first counted sample and the one a period
+# later follow the same inputs: their output common modes differ only by what is left of the
+# start-up (design review R5).
+PERIOD = [0.151, -0.6, -0.151, 0.6, 0.149, -0.6, -0.149, 0.6,
+          0.0, -0.6, 0.151, 0.6, -0.149, 0.0]
+RESIDUE_SLOTS = WARMUP + 2 * len(PERIOD)
+RESIDUE_ALL = [PERIOD[(s - WARMUP) % len(PERIOD)] for s in range(RESIDUE_SLOTS)]
 # Worst cases of the technique (design review R1): the crossings, full scale and 0, 12 samples.
 TECHNIQUE = [0.151, -0.151, 0.149, -0.149, 0.6, -0.6, 0.0, 0.151, -0.6, 0.149, 0.6, -0.151]
 WARMUP_INPUT = [0.3, -0.3, 0.5, -0.5, 0.1, -0.1]
@@ -42,10 +45,11 @@ def pwl(values, slot):
         prev = v
     return pts
 
-def write_case(name, counted, slot, runs=1):
-    """runs = 2: the sequence twice, the second after another reset of RESET_SLOTS slots that
-    starts TAIL_SLOTS after the first run's last sample (the technique bench's two modes)."""
-    values = WARMUP_INPUT + list(counted)
+def write_case(name, values, slot, runs=1):
+    """values: the input of each slot from slot 0, warm-up included. runs = 2: the sequence
+    twice, the second after another reset of RESET_SLOTS slots that starts TAIL_SLOTS after the
+    first run's last sample (the technique bench's two modes)."""
+    values = list(values)
     if runs == 2:
         values = values + [0.0] * (TAIL_SLOTS + RESET_SLOTS) + values
     out = Path(__file__).resolve().parent.parent / "tests" / "cases"
@@ -66,9 +70,9 @@ def write_case(name, counted, slot, runs=1):
         + src("p", +1) + src("n", -1))
 
 def main():
-    write_case("residue", RESIDUE, 50e-9)
-    write_case("residue26", RESIDUE, 1 / 26e6)
-    write_case("technique", TECHNIQUE, 50e-9, runs=2)
+    write_case("residue", RESIDUE_ALL, 50e-9)
+    write_case("residue26", RESIDUE_ALL, 1 / 26e6)
+    write_case("technique", WARMUP_INPUT + TECHNIQUE, 50e-9, runs=2)
 
 if __name__ == "__main__":
     main()

@@ -8,22 +8,25 @@ before MDAC2's top plate opens. MDAC2 bank s mod 4 holds it through slot s + 3.
   err_held_mv  the same from the charge MDAC2 holds (bottom minus top plate, P minus N)
   held_diff_mv |err_held_mv - err_mv| (design review R2: within 0.1 mV)
   mem_mv_per_v slope of e(s) on the ideal residue of s - 1 (design review R2: < 0.5 mV/V)
-  cm_mv        drift of either OTA's output common mode from the first counted sample to the
-               last (design review R5: the bench fails above 1 mV)
+  cm_mv        how far either OTA's output common mode at the first counted sample is from
+               its value one input period (PERIOD slots) later, after the same inputs: what is
+               left of the start-up (design review R5: the bench fails above 1 mV)
   d_errors     decisions that differ from the ideal +-Vref/4 thresholds, outside a +-60 mV band
 """
 import numpy as np
 
-from benchdata import at, echoed, figure, read_wrdata, run_dir
+from benchdata import at, echoed, figure, read_wrdata, require_gate_monitor, run_dir
 
 VREF = 0.6
 RESET_SLOTS = 3
 WARMUP = 6
+PERIOD = 14              # slots of the residue case's input period (scripts/make_cases.py)
 CM_LIMIT_MV = 1.0
 
 
 def main():
     rd = run_dir()
+    require_gate_monitor(rd)
     w = read_wrdata(rd / "residue.dat")
     T = echoed(rd, "tslot")
     n = int(round(echoed(rd, "nslots")))
@@ -59,10 +62,15 @@ def main():
     prev = ideal[np.where(c)[0] - 1]
     slope = np.polyfit(prev, ec, 1)[0] * 1e3
 
-    # output common modes: main OTA at the residue instants, ota_sum at the end of its transfer
-    cm_main = at(t, 0.5 * (w["v(outp)"] + w["v(outn)"]), tr[c])
-    cm_sum = at(t, 0.5 * (w["v(xdut.sop)"] + w["v(xdut.son)"]), (t0 + (s + 2) * T - 0.1e-9)[c])
-    cm_mv = 1e3 * max(abs(cm_main[0] - cm_main[-1]), abs(cm_sum[0] - cm_sum[-1]))
+    # output common modes: main OTA at the residue instant, ota_sum at the end of its transfer,
+    # for the first counted sample and the one a period later (the same inputs before both)
+    k0, k1 = WARMUP, WARMUP + PERIOD
+    if k1 >= n:
+        raise SystemExit(f"the sequence is shorter than the warm-up and a period ({n} slots)")
+    cm_main = at(t, 0.5 * (w["v(outp)"] + w["v(outn)"]), tr[[k0, k1]])
+    ts_end = t0 + (s + 2) * T - 0.1e-9
+    cm_sum = at(t, 0.5 * (w["v(xdut.sop)"] + w["v(xdut.son)"]), ts_end[[k0, k1]])
+    cm_mv = 1e3 * max(abs(cm_main[0] - cm_main[1]), abs(cm_sum[0] - cm_sum[1]))
 
     band = (np.abs(np.abs(vin) - VREF / 4) > 0.06)
     dref = np.where(vin > VREF / 4, 1, np.where(vin < -VREF / 4, -1, 0))
@@ -78,6 +86,7 @@ def main():
     figure("mem_mv_per_v", slope)
     figure("cm_mv", cm_mv)
     figure("cm_main_v", cm_main[0])
+    figure("cm_sum_v", cm_sum[0])
     figure("d_errors", d_errors, "{:d}")
     if cm_mv > CM_LIMIT_MV:
         raise SystemExit(f"output common mode still moving by {cm_mv:.3f} mV after the warm-up (R5)")

@@ -12,7 +12,7 @@ falling through VDD/2) and ends at the end of the slot.
 """
 import numpy as np
 
-from benchdata import at, echoed, figure, read_wrdata, run_dir
+from benchdata import at, echoed, figure, read_wrdata, require_gate_monitor, run_dir
 from settling import peak_abs, settling_time
 
 VREF = 0.6
@@ -61,6 +61,7 @@ def figures(w, T, n, first_slot):
 
 def main():
     rd = run_dir()
+    require_gate_monitor(rd)
     T = echoed(rd, "tslot")
     n = int(round(echoed(rd, "nslots")))
     w = read_wrdata(rd / "technique.dat")

@@ -1,0 +1,73 @@
+# Bhapre datasheet (first cut, schematic)
+
+First stage of a 10-bit, 20 MS/s pipeline ADC: a fully differential, double-sampled 1.5-bit
+MDAC with a pre-charged load, in SKY130 (sky130A) at 1.8 V. Every figure below names the run that
+made it; the table of rows with their state is in the README.
+
+## Ports (cells/bhapre.spice)
+
+| port | dir | level | what |
+|---|---|---|---|
+| VDD, VSS | supply | 1.71 .. 1.89 V | the IP's supply (its power is the `power` row) |
+| INP, INN | in | 0.9 V +- 0.3 V | analog input, 1.2 Vpp differential full scale |
+| REFP, REFN | in | 1.2 V, 0.6 V | references from the bench (Vref = 0.6 V) |
+| VCM | in | 0.9 V | input, reference and output common mode |
+| CLK | in | CMOS, 50 % duty | slot clock: 20 MS/s (50 ns), also 26 MS/s |
+| RSTN | in | CMOS | reset, low active: every bank open, CMFB charges preset, sequencer reset |
+| PCEN | in | CMOS | 1: pre-charged load; 0: load reset to VCM and ota_sum off (registered at a slot boundary, takes effect four slots later) |
+| OUTP, OUTN | out | 0.9 V +- 0.3 V | residue Vres = 2 Vin - D Vref at the end of each slot |
+| S2P, S2N | in | 0.9 V | the MDAC2 banks' plates in their stage-2 slot (the bench ties them to VCM) |
+| D1H, D1L | out | CMOS (bridge) | decision of the residue on OUTP/OUTN: D = +1 if D1H, -1 if not D1L, else 0 |
+
+Latency: sample n is taken at the CLK rise that ends slot n; its residue is on OUTP/OUTN at the
+end of slot n + 2, with its decision on D1H/D1L through slot n + 2, and MDAC2 bank n mod 4
+holds it through slot n + 3. After RSTN rises, the first 6 slots are warm-up (the residue bench
+counts from the seventh).
+
+## Timing inside a slot (clkgen, from the CLK rise)
+
+| signal | tt (ns) | what |
+|---|---|---|
+| GAPE | 0.28 .. 2.86 | sampling instants: X-side switches of the sampling banks, MDAC2 top plates |
+| GAPL | 0.56 .. 2.95 | every other ending connection (VIN plates, MDAC2 bottom plates, sum bank) |
+| GAPM | ~0.75 .. 2.95 | the main OTA's feedback (MDAC1 X and Cf), after MDAC2's bottom plates |
+| GAPD | 0.52 .. 3.87 | sum_bank's decision-dependent Cref switches (break-before-make) |
+| STB | 0.81 rise | comparator strobe |
+| ORST | after GAPM's output .. ~2.3 | equalizes the main OTA's outputs, Miller nodes and inputs |
+| SEQCK | 1.24 rise | sequencer clock |
+| CK / CKB | 1.29 .. 2.14 / low 0.95 .. 2.46 | SC CMFB refresh |
+
+(GAPE, GAPL, GAPD, STB, SEQCK and CK/CKB: clkgen's block bench at tt before GAPM was added,
+helper run; GAPM and ORST moved with the change of docs/failures.md 7.) Every switch gate is
+G = EN and not GAP (cell drv), so connections open inside the gap and close when it ends.
+
+## Changes from the original design
+
+The technique is ported from the design of "A novel passive charge re-distribution technique for
+switched capacitor residue circuits" (section IV, Tables II and III): 90 nm, 1.2 V, 100 / 133 MHz,
+Cs = Cf = 0.75 pF, a 2.375 pF load, Cc = 0.5 pF, a two-stage folded-cascode Miller main OTA of
+465 uA and a telescopic summing OTA of 432 uA.
+
+| what | original | Bhapre | why |
+|---|---|---|---|
+| process, supply | 90 nm, 1.2 V | SKY130, 1.8 V (1.71 .. 1.89 V) | the kit of this project |
+| rate | 100 MHz (133 MHz with the technique) | 20 MS/s (26 MS/s stretch row) | SKY130's slower devices and a 10-bit stage with 0.5 pF banks in a 1.8 V budget of 3 mW |
+| Cs, Cf | 0.75 pF | 0.5 pF a side (cap_mim_m3_1) | kT/C of 91 uV at the input is enough for 57 dB at 10 bits with the noise budget of the plan |
+| MDAC2 load | 2.375 pF | Cs2 + Cf2 = 1 pF a side | the next stage's banks at the same scale |
+| pre-charge target | the residue estimate | 2.5 Vin - 1.5 D Vref (sum_bank 5:3:2) | the reference's eq. 3-4 for CL = 2 Cf: pre-charging to the residue itself leaves 80-90 mV at the code crossings because Cf's plate still holds Vin (design review R1) |
+| main OTA | two-stage folded cascode, Cc 0.5 pF | PMOS-input (LVT) folded cascode + class-A NMOS second stage, RC Miller, Cc 0.16 pF, SC CMFB, first-stage CM loop | PMOS input at VCMX ~ 0.5 V so that the X switches are plain NMOS (design review R4); Cc small because the Miller nodes are held through the load connection (R3) and Cc then counts in the output capacitance |
+| summing OTA | telescopic | NMOS-input telescopic, SC CMFB, input CM from a replica (VCMS) | headroom at 1.71 V and ff_hot (design review R10) |
+| switches | transmission gates | native NMOS (nfet_03v3_nvt) on mid-rail nodes, standard NMOS at VCMX | a standard-Vt gate does not conduct at mid-rail at ss_cold (design review R4) |
+| comparators | Verilog-A | StrongARM with a threshold pair, on transistors | the over-range budget is shown on transistors |
+| sequencing | - | SystemVerilog sequencer in ngspice (d_cosim, Icarus), 32 enables | the banks' rotations, decisions and PCEN handling in one synthesisable block |
+
+## Power
+
+POWER_LINE
+
+The sequencer runs as ideal logic in the benches (d_cosim); its standard-cell power from a flow is
+not added yet (a later issue).
+
+## Plots
+
+Not yet: the datasheet's curves and the drawn MDAC1 core come once the rows close.
