@@ -30,35 +30,139 @@ let orst_ph = t_orst - tslot * floor(t_orst / tslot)
 let tph = time - tslot * floor(time / tslot)
 let gwin = (v(xdut.gape) gt half_v) * (tph lt orst_ph)
 let ov_order = 0
-let ov_order = ov_order + vecmax((v(xdut.g_sx0) gt th) * (v(xdut.g_sv0) gt th) * (v(xdut.g_sv0) lt tl) * (v(xdut.g_sv0) lt v(xdut.g_sx0)) * gwin)
-let ov_order = ov_order + vecmax((v(xdut.g_sx1) gt th) * (v(xdut.g_sv1) gt th) * (v(xdut.g_sv1) lt tl) * (v(xdut.g_sv1) lt v(xdut.g_sx1)) * gwin)
-let ov_order = ov_order + vecmax((v(xdut.g_sx2) gt th) * (v(xdut.g_sv2) gt th) * (v(xdut.g_sv2) lt tl) * (v(xdut.g_sv2) lt v(xdut.g_sx2)) * gwin)
-let ov_order = ov_order + vecmax((v(xdut.g_st0) gt th) * (v(xdut.g_si0) gt th) * (v(xdut.g_si0) lt tl) * (v(xdut.g_si0) lt v(xdut.g_st0)) * gwin)
-let ov_order = ov_order + vecmax((v(xdut.g_st1) gt th) * (v(xdut.g_si1) gt th) * (v(xdut.g_si1) lt tl) * (v(xdut.g_si1) lt v(xdut.g_st1)) * gwin)
-let ov_order = ov_order + vecmax((v(xdut.g_pt0) gt th) * (v(xdut.g_po0) gt th) * (v(xdut.g_po0) lt tl) * (v(xdut.g_po0) lt v(xdut.g_pt0)) * gwin)
-let ov_order = ov_order + vecmax((v(xdut.g_pt1) gt th) * (v(xdut.g_po1) gt th) * (v(xdut.g_po1) lt tl) * (v(xdut.g_po1) lt v(xdut.g_pt1)) * gwin)
-let ov_order = ov_order + vecmax((v(xdut.g_pt2) gt th) * (v(xdut.g_po2) gt th) * (v(xdut.g_po2) lt tl) * (v(xdut.g_po2) lt v(xdut.g_pt2)) * gwin)
-let ov_order = ov_order + vecmax((v(xdut.g_pt3) gt th) * (v(xdut.g_po3) gt th) * (v(xdut.g_po3) lt tl) * (v(xdut.g_po3) lt v(xdut.g_pt3)) * gwin)
+let ov_t = vecmax((v(xdut.g_sx0) gt th) * (v(xdut.g_sv0) gt th) * (v(xdut.g_sv0) lt tl) * (v(xdut.g_sv0) lt v(xdut.g_sx0)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_sx0_g_sv0"
+end
+let ov_t = vecmax((v(xdut.g_sx1) gt th) * (v(xdut.g_sv1) gt th) * (v(xdut.g_sv1) lt tl) * (v(xdut.g_sv1) lt v(xdut.g_sx1)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_sx1_g_sv1"
+end
+let ov_t = vecmax((v(xdut.g_sx2) gt th) * (v(xdut.g_sv2) gt th) * (v(xdut.g_sv2) lt tl) * (v(xdut.g_sv2) lt v(xdut.g_sx2)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_sx2_g_sv2"
+end
+let ov_t = vecmax((v(xdut.g_st0) gt th) * (v(xdut.g_si0) gt th) * (v(xdut.g_si0) lt tl) * (v(xdut.g_si0) lt v(xdut.g_st0)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_st0_g_si0"
+end
+let ov_t = vecmax((v(xdut.g_st1) gt th) * (v(xdut.g_si1) gt th) * (v(xdut.g_si1) lt tl) * (v(xdut.g_si1) lt v(xdut.g_st1)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_st1_g_si1"
+end
+let ov_t = vecmax((v(xdut.g_pt0) gt th) * (v(xdut.g_po0) gt th) * (v(xdut.g_po0) lt tl) * (v(xdut.g_po0) lt v(xdut.g_pt0)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_pt0_g_po0"
+end
+let ov_t = vecmax((v(xdut.g_pt1) gt th) * (v(xdut.g_po1) gt th) * (v(xdut.g_po1) lt tl) * (v(xdut.g_po1) lt v(xdut.g_pt1)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_pt1_g_po1"
+end
+let ov_t = vecmax((v(xdut.g_pt2) gt th) * (v(xdut.g_po2) gt th) * (v(xdut.g_po2) lt tl) * (v(xdut.g_po2) lt v(xdut.g_pt2)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_pt2_g_po2"
+end
+let ov_t = vecmax((v(xdut.g_pt3) gt th) * (v(xdut.g_po3) gt th) * (v(xdut.g_po3) lt tl) * (v(xdut.g_po3) lt v(xdut.g_pt3)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_pt3_g_po3"
+end
 * the main OTA's feedback (MDAC1 X and Cf, GAPM) opens after MDAC2's bottom plates (GAPL)
-let ov_order = ov_order + vecmax((v(xdut.g_po0) gt th) * (v(xdut.g_ev0) gt th) * (v(xdut.g_ev0) lt tl) * (v(xdut.g_ev0) lt v(xdut.g_po0)) * gwin)
-let ov_order = ov_order + vecmax((v(xdut.g_po1) gt th) * (v(xdut.g_ev0) gt th) * (v(xdut.g_ev0) lt tl) * (v(xdut.g_ev0) lt v(xdut.g_po1)) * gwin)
-let ov_order = ov_order + vecmax((v(xdut.g_po2) gt th) * (v(xdut.g_ev0) gt th) * (v(xdut.g_ev0) lt tl) * (v(xdut.g_ev0) lt v(xdut.g_po2)) * gwin)
-let ov_order = ov_order + vecmax((v(xdut.g_po3) gt th) * (v(xdut.g_ev0) gt th) * (v(xdut.g_ev0) lt tl) * (v(xdut.g_ev0) lt v(xdut.g_po3)) * gwin)
-let ov_order = ov_order + vecmax((v(xdut.g_po0) gt th) * (v(xdut.g_ev1) gt th) * (v(xdut.g_ev1) lt tl) * (v(xdut.g_ev1) lt v(xdut.g_po0)) * gwin)
-let ov_order = ov_order + vecmax((v(xdut.g_po1) gt th) * (v(xdut.g_ev1) gt th) * (v(xdut.g_ev1) lt tl) * (v(xdut.g_ev1) lt v(xdut.g_po1)) * gwin)
-let ov_order = ov_order + vecmax((v(xdut.g_po2) gt th) * (v(xdut.g_ev1) gt th) * (v(xdut.g_ev1) lt tl) * (v(xdut.g_ev1) lt v(xdut.g_po2)) * gwin)
-let ov_order = ov_order + vecmax((v(xdut.g_po3) gt th) * (v(xdut.g_ev1) gt th) * (v(xdut.g_ev1) lt tl) * (v(xdut.g_ev1) lt v(xdut.g_po3)) * gwin)
-let ov_order = ov_order + vecmax((v(xdut.g_po0) gt th) * (v(xdut.g_ev2) gt th) * (v(xdut.g_ev2) lt tl) * (v(xdut.g_ev2) lt v(xdut.g_po0)) * gwin)
-let ov_order = ov_order + vecmax((v(xdut.g_po1) gt th) * (v(xdut.g_ev2) gt th) * (v(xdut.g_ev2) lt tl) * (v(xdut.g_ev2) lt v(xdut.g_po1)) * gwin)
-let ov_order = ov_order + vecmax((v(xdut.g_po2) gt th) * (v(xdut.g_ev2) gt th) * (v(xdut.g_ev2) lt tl) * (v(xdut.g_ev2) lt v(xdut.g_po2)) * gwin)
-let ov_order = ov_order + vecmax((v(xdut.g_po3) gt th) * (v(xdut.g_ev2) gt th) * (v(xdut.g_ev2) lt tl) * (v(xdut.g_ev2) lt v(xdut.g_po3)) * gwin)
+let ov_t = vecmax((v(xdut.g_po0) gt th) * (v(xdut.g_ev0) gt th) * (v(xdut.g_ev0) lt tl) * (v(xdut.g_ev0) lt v(xdut.g_po0)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_po0_g_ev0"
+end
+let ov_t = vecmax((v(xdut.g_po1) gt th) * (v(xdut.g_ev0) gt th) * (v(xdut.g_ev0) lt tl) * (v(xdut.g_ev0) lt v(xdut.g_po1)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_po1_g_ev0"
+end
+let ov_t = vecmax((v(xdut.g_po2) gt th) * (v(xdut.g_ev0) gt th) * (v(xdut.g_ev0) lt tl) * (v(xdut.g_ev0) lt v(xdut.g_po2)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_po2_g_ev0"
+end
+let ov_t = vecmax((v(xdut.g_po3) gt th) * (v(xdut.g_ev0) gt th) * (v(xdut.g_ev0) lt tl) * (v(xdut.g_ev0) lt v(xdut.g_po3)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_po3_g_ev0"
+end
+let ov_t = vecmax((v(xdut.g_po0) gt th) * (v(xdut.g_ev1) gt th) * (v(xdut.g_ev1) lt tl) * (v(xdut.g_ev1) lt v(xdut.g_po0)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_po0_g_ev1"
+end
+let ov_t = vecmax((v(xdut.g_po1) gt th) * (v(xdut.g_ev1) gt th) * (v(xdut.g_ev1) lt tl) * (v(xdut.g_ev1) lt v(xdut.g_po1)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_po1_g_ev1"
+end
+let ov_t = vecmax((v(xdut.g_po2) gt th) * (v(xdut.g_ev1) gt th) * (v(xdut.g_ev1) lt tl) * (v(xdut.g_ev1) lt v(xdut.g_po2)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_po2_g_ev1"
+end
+let ov_t = vecmax((v(xdut.g_po3) gt th) * (v(xdut.g_ev1) gt th) * (v(xdut.g_ev1) lt tl) * (v(xdut.g_ev1) lt v(xdut.g_po3)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_po3_g_ev1"
+end
+let ov_t = vecmax((v(xdut.g_po0) gt th) * (v(xdut.g_ev2) gt th) * (v(xdut.g_ev2) lt tl) * (v(xdut.g_ev2) lt v(xdut.g_po0)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_po0_g_ev2"
+end
+let ov_t = vecmax((v(xdut.g_po1) gt th) * (v(xdut.g_ev2) gt th) * (v(xdut.g_ev2) lt tl) * (v(xdut.g_ev2) lt v(xdut.g_po1)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_po1_g_ev2"
+end
+let ov_t = vecmax((v(xdut.g_po2) gt th) * (v(xdut.g_ev2) gt th) * (v(xdut.g_ev2) lt tl) * (v(xdut.g_ev2) lt v(xdut.g_po2)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_po2_g_ev2"
+end
+let ov_t = vecmax((v(xdut.g_po3) gt th) * (v(xdut.g_ev2) gt th) * (v(xdut.g_ev2) lt tl) * (v(xdut.g_ev2) lt v(xdut.g_po3)) * gwin)
+let ov_order = ov_order + ov_t
+if ov_t > 0
+  echo "gate monitor: order g_po3_g_ev2"
+end
 * at most one reference switch of a bank on at a time (break-before-make, design review R6)
 let ov_refs = 0
-let ov_refs = ov_refs + vecmax(((v(xdut.g_ep0) gt th) + (v(xdut.g_em0) gt th) + (v(xdut.g_ez0) gt th)) gt 1)
-let ov_refs = ov_refs + vecmax(((v(xdut.g_ep1) gt th) + (v(xdut.g_em1) gt th) + (v(xdut.g_ez1) gt th)) gt 1)
-let ov_refs = ov_refs + vecmax(((v(xdut.g_ep2) gt th) + (v(xdut.g_em2) gt th) + (v(xdut.g_ez2) gt th)) gt 1)
-let ov_refs = ov_refs + vecmax(((v(xdut.g_tp0) gt th) + (v(xdut.g_tm0) gt th) + (v(xdut.g_tz0) gt th)) gt 1)
-let ov_refs = ov_refs + vecmax(((v(xdut.g_tp1) gt th) + (v(xdut.g_tm1) gt th) + (v(xdut.g_tz1) gt th)) gt 1)
+let ov_t = vecmax(((v(xdut.g_ep0) gt th) + (v(xdut.g_em0) gt th) + (v(xdut.g_ez0) gt th)) gt 1)
+let ov_refs = ov_refs + ov_t
+if ov_t > 0
+  echo "gate monitor: two references on in g_ep0_g_em0_g_ez0"
+end
+let ov_t = vecmax(((v(xdut.g_ep1) gt th) + (v(xdut.g_em1) gt th) + (v(xdut.g_ez1) gt th)) gt 1)
+let ov_refs = ov_refs + ov_t
+if ov_t > 0
+  echo "gate monitor: two references on in g_ep1_g_em1_g_ez1"
+end
+let ov_t = vecmax(((v(xdut.g_ep2) gt th) + (v(xdut.g_em2) gt th) + (v(xdut.g_ez2) gt th)) gt 1)
+let ov_refs = ov_refs + ov_t
+if ov_t > 0
+  echo "gate monitor: two references on in g_ep2_g_em2_g_ez2"
+end
+let ov_t = vecmax(((v(xdut.g_tp0) gt th) + (v(xdut.g_tm0) gt th) + (v(xdut.g_tz0) gt th)) gt 1)
+let ov_refs = ov_refs + ov_t
+if ov_t > 0
+  echo "gate monitor: two references on in g_tp0_g_tm0_g_tz0"
+end
+let ov_t = vecmax(((v(xdut.g_tp1) gt th) + (v(xdut.g_tm1) gt th) + (v(xdut.g_tz1) gt th)) gt 1)
+let ov_refs = ov_refs + ov_t
+if ov_t > 0
+  echo "gate monitor: two references on in g_tp1_g_tm1_g_tz1"
+end
 let ov_order = ov_order + ov_refs
 let ov_orst_all = ov_orst_all + ov_orst
 let ov_order_all = ov_order_all + ov_order

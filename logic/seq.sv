@@ -90,7 +90,8 @@ module seq (
   //   sum bank j:   sample = si[j]; transfer = si[1-j]
   //   MDAC2 bank b: stage-2 = p2[b]; pre-charge = p2[(b+1) mod 4]; sample = p2[(b+2) mod 4]
   // In the reset variant (PCEN = 0) the pre-charging bank is connected to the SOP/SON bus as in
-  // pre-charge, and rs shorts that bus to VCM while ota_sum is powered down.
+  // pre-charge, and rs shorts that bus to VCM, only while ota_sum is powered down (shorting a
+  // powered ota_sum's outputs winds up its CMFB).
   logic [2:0] s1, ep, em, ez;          // MDAC1 banks
   logic [1:0] si, tp, tm, tz;          // sum banks
   logic [3:0] p2, pt;                  // MDAC2 banks
@@ -119,7 +120,7 @@ module seq (
     assign p2[b]  = live && (c4 == 2'(b));
     assign pt[b]  = live && (c4 != 2'(b + 1 + 2));   // every slot but its hold slot
   end
-  assign rs  = live && !pre_mode;
+  assign rs  = live && !pre_mode && pdn;   // never against a powered ota_sum
   assign pdn = !((live && (pc != 6'b000000)) || (!rstn && pcen));
   assign d1h = live && de[1];
   assign d1l = live && de[0];

@@ -89,7 +89,7 @@ module seq_tb;
       // a bank is never the pre-charged one and the OTA's load at once
       expect_bit("ps&po", b, ps[b] & po[b], 1'b0);
     end
-    expect_bit("rs", 0, rs, !pre);
+    expect_bit("rs", 0, rs, !pre && !on);
     expect_bit("pdn", 0, pdn, !on);
     expect_bit("pre-charge needs ota_sum", 0, pre && pdn, 1'b0);
     expect_bit("d1h", 0, d1h, de[1]);

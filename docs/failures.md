@@ -102,3 +102,27 @@ still missed after three recorded attempts says so.
     TP acts through the square law. Fix: +-65 mV on TP and TN (+129 mV in both comparators).
 27. **SR latch metastable at the operating point (Q = QB = 0.9 V).** Fix: the comparator bench's
     first strobe of each run decides, and times are measured after it.
+
+## Integration
+
+28. **A sum bank's Cref switches stuck on for a slot (technique bench, tt: SO -1.00 V for a target
+    of -0.60 V, sum_err_mv 471; then the gate-order monitor: two reference switches of sum bank 1
+    on at once).** Cause: ngspice's d_cosim loses an output change when a second input event
+    arrives within its output delay: the enable tp stayed high after the decision moved from
+    +1 to -1, because DH and DL fell within 0.1 ns of each other (first seen with DH changing
+    60 ps after SEQCK). The same sequencer with inputs 0.1 ns apart, alone in ngspice, gave every
+    change. First fix, not enough: SEQCK moved to about 0.65 ns after the CLK rise, away from the
+    decisions (scripts/gen_clkgen.py). Second, refused: a d_cosim delay of 1 or 10 ps ends the run
+    with "time reversal ... in Icarus Shim VPI" at the first SEQCK; 30 ps still lost a change.
+    Fix: DL reaches the sequencer through its own bridge 1.1 ns after DH (cells/bhapre.spice), so
+    the two decisions' events are always more than the 0.1 ns delay apart, and DL still arrives
+    before GAPD lets the Cref switches close; the gate-order monitor now also fails a run in which
+    two reference switches of one bank are on at once.
+29. **The gate-order monitor flagged connections that were being made, not ended.** Cause: its
+    window (GAPE high) reached past the gap's end, where new connections close in any order.
+    Fix: the window runs from the CLK rise to ORST's rise.
+30. **The residue bench's start-up check mixed the signal into the common mode.** Cause: the output
+    common modes move with the residue (the main OTA's by tens of mV), so the first and the last
+    counted samples differ even when the start-up is over. Fix: the residue case repeats a
+    14-sample period from slot 0 on, and cm_mv compares the first counted sample with the one a
+    period later, after the same inputs.
