@@ -1,11 +1,11 @@
 Bhapre residue26 bench: a code-crossing sequence through 50 ohm at 26 MS/s, from reset
 * Case 1 of the specification: err_mv (mean removed), power_mw, err_held_mv, cm_mv; the figures
 * come from the post script scripts/residue_post.py. The sequence is tests/cases/residue26_sequence.txt
-* (6 warm-up slots, then the counted samples).
+* (20 warm-up slots, then two periods of 14 counted samples).
 .include $ROOT/cells/bhapre.spice
 .model bhapre_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq.vvp"] delay=0.1n
 .param tslot=38.4615n
-.param nslots=34
+.param nslots=48
 .include $ROOT/tests/cases/residue26_input.sp
 .include $ROOT/benches/residue_common.inc
 .end

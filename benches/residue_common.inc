@@ -33,7 +33,7 @@ let tstep_max = 0.2n
 tran 20p $&tstop 0 $&tstep_max
 let vdd_v = vecmax(v(vdd))
 * VDD power over the counted samples (from the first counted slot to the end)
-let t_from = (3 + 6) * tslot
+let t_from = (3 + 20) * tslot
 meas tran iavg avg i(vdd) from=$&t_from to=$&tstop
 let power_mw = -iavg * vdd_v * 1e3
 echo "power_mw = $&power_mw"

@@ -19,15 +19,18 @@ xcmpl VDD VSS INP INN T3 T5 STB DL DLB comparator
 
 * --- sequencer: one input vector {SEQCK, CLK, RSTN, PCEN, DH, DL} and one output vector of 32
 * enables (the first node of a vector list is the most significant bit); thresholds at VDD/2
-* with no unknown band, 0.1 ns on every bridge (design review R6)
-abrin [SEQCK CLK RSTN PCEN DH] [d_seqck d_clk d_rstn d_pcen d_dh] bhapre_in
+* with no unknown band, 0.1 ns edges on every bridge (design review R6)
+abrin [SEQCK CLK RSTN PCEN] [d_seqck d_clk d_rstn d_pcen] bhapre_in
 .model bhapre_in adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.1n fall_delay=0.1n)
-* DL reaches the sequencer 1.1 ns after DH: ngspice's d_cosim loses an output change when a second
-* input event comes within its output delay (docs/failures.md 28), and the two comparators can
-* decide within 0.1 ns of each other; their decision times differ by less than 1 ns, and DL still
-* arrives well before GAPD lets the sum bank's Cref switches close
-abrdl [DL] [d_dl] bhapre_in_late
-.model bhapre_in_late adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1.2n fall_delay=1.2n)
+* The decisions reach the sequencer later: DH 0.8 ns, DL 1.7 ns after their comparators. ngspice's
+* d_cosim loses an output change when a second input event comes within its output delay
+* (docs/failures.md 28): DH so arrives after SEQCK's event, and DL 0.9 ns after DH, more than the
+* two comparators' decision times differ; DL still arrives before GAPD lets the sum bank's Cref
+* switches close, at every corner
+abrdh [DH] [d_dh] bhapre_in_dh
+.model bhapre_in_dh adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=0.8n fall_delay=0.8n)
+abrdl [DL] [d_dl] bhapre_in_dl
+.model bhapre_in_dl adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=1.7n fall_delay=1.7n)
 aseq [d_seqck d_clk d_rstn d_pcen d_dh d_dl]
 + [d_s1_2 d_s1_1 d_s1_0 d_ep_2 d_ep_1 d_ep_0 d_em_2 d_em_1 d_em_0 d_ez_2 d_ez_1 d_ez_0
 +  d_si_1 d_si_0 d_tp_1 d_tp_0 d_tm_1 d_tm_0 d_tz_1 d_tz_0

@@ -7,7 +7,7 @@ import sys
 
 # tap table (chain node index; even = CLK's polarity, odd = inverted)
 N = int(sys.argv[1]) if len(sys.argv) > 1 else 43
-K = dict(k06=8, k03=2, k05=6, k08=7, k09=10, k10=4, k20=23, k21=24, k25=29, k35=43, morst=6, k20o=23)
+K = dict(k06=10, k03=2, k05=6, k08=7, k09=10, k10=12, k20=23, k21=24, k25=29, k35=43, morst=6, k20o=23)
 for a in sys.argv[2:]:
     k, v = a.split("=")
     K[k] = int(v)
@@ -87,7 +87,7 @@ outs = [
      "GAPL = D2F and not D29F: high 0.3 .. 2.5 ns, falls after GAPE; ~35 drv GAP inputs\n"
      "and wire, 170 fF: last nfet 7"),
     ("GAPM", "nand", f"D{K['k06']}", "D29F", 2.5,
-     f"GAPM = D{K['k06']} and not D29F: high ~0.6 .. 2.5 ns, falls with GAPL; the main OTA's\n"
+     f"GAPM = D{K['k06']} and not D29F: high ~0.8 .. 2.5 ns, falls with GAPL; the main OTA's\n"
      "feedback (MDAC1's X and Cf switches) opens after MDAC2's bottom plates (GAPL), so the OTA\n"
      "output does not move while MDAC2 is still connected; ~3 drv GAP inputs, 60 fF: last nfet 2.5"),
     ("GAPD", "nand", "D2F", f"D{K['k35']}", 2.0,
@@ -110,10 +110,8 @@ for name, kind, a, b, fn, text in outs:
 for name, tap, fn, text in (
         ("STB", K["k05"], 2.0, f"STB = D{K['k05']}: CLK delayed ~0.5 ns, high half a period (>= 5 ns, falls before the\n"
          "next CLK rise); two comparator strobes and wire, 50 fF: last nfet 2"),
-        ("SEQCK", K["k10"], 1.0, f"SEQCK = D{K['k10']}: CLK delayed ~0.65 ns, a square wave; the enables it moves arrive after\n"
-         "every gap signal has risen, and well before the comparators decide (an input of the\n"
-         "sequencer that changes within d_cosim's delay of an output change can lose that change,\n"
-         "docs/failures.md 28); one bridge\n"
+        ("SEQCK", K["k10"], 1.0, f"SEQCK = D{K['k10']}: CLK delayed ~1.15 ns, a square wave: the enables it moves arrive after\n"
+         "every gap signal, GAPM the last, has risen (docs/failures.md 31); one bridge\n"
          "input and wire, 15 fF: last nfet 1")):
     com(text + "\n(an inverter 1/2.5 stands in for the gate of the other paths)")
     L += inv(name + "0", f"D{tap}", name + "_g", 1.0, 2.5)
@@ -133,11 +131,11 @@ print("""* clkgen: clock phases of Bhapre from the bench's CLK, by inverter dela
 * every edge is a tap of one delay line through the same kind of output path):
 *   GAPE  high 0 .. 2.5 ns        sampling instants (X-side switches, MDAC2 top plate)
 *   GAPL  high 0.3 .. 2.5 ns      every other ending connection; falls after GAPE
-*   GAPM  high 0.6 .. 2.5 ns      the main OTA's feedback (MDAC1 X and Cf), after MDAC2's plates
+*   GAPM  high 0.8 .. 2.5 ns      the main OTA's feedback (MDAC1 X and Cf), after MDAC2's plates
 *   GAPD  high 0.3 .. 3.5 ns      sum_bank's D-dependent Cref switches
 *   STB   rises 0.5 ns, high half a period: comparator strobe
-*   ORST  high ~1.2 .. 2.0 ns     from GAPM's own output (design review R2)
-*   SEQCK rises ~0.65 ns, square: sequencer clock (through a bridge)
+*   ORST  high ~1.3 .. 2.0 ns     from GAPM's own output (design review R2)
+*   SEQCK rises ~1.15 ns, square: sequencer clock (through a bridge), after GAPM
 *   CK    high ~1.0 .. 1.85 ns, CKB its non-overlapping complement (low ~0.7 .. 2.2 ns)
 * Full-swing CMOS outputs, edges <= 0.2 ns (10-90 %) into their fan-out.
 .subckt clkgen VDD VSS CLK GAPE GAPL GAPM GAPD ORST STB SEQCK CK CKB""")

@@ -19,7 +19,7 @@ from benchdata import at, echoed, figure, read_wrdata, require_gate_monitor, run
 
 VREF = 0.6
 RESET_SLOTS = 3
-WARMUP = 6
+WARMUP = 20               # slots before the first counted sample (scripts/make_cases.py)
 PERIOD = 14              # slots of the residue case's input period (scripts/make_cases.py)
 CM_LIMIT_MV = 1.0
 
