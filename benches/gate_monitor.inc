@@ -165,10 +165,11 @@ if ov_t > 0
 end
 let ov_order = ov_order + ov_refs
 * no switch gate turns on inside the gap, before ORST (an enable that changes before its gap
-* signal has risen lets a connection close early)
+* signal has risen lets a connection close early): rising through 20-80 % of VDD, so that a
+* gate already on, kicked a little higher by its gap signal's edge, is not counted
 let ov_up = 0
 foreach g g_sx0 g_sx1 g_sx2 g_st0 g_st1 g_pt0 g_pt1 g_pt2 g_pt3 g_sv0 g_sv1 g_sv2 g_ev0 g_ev1 g_ev2 g_ep0 g_ep1 g_ep2 g_em0 g_em1 g_em2 g_ez0 g_ez1 g_ez2 g_si0 g_si1 g_tt0 g_tt1 g_tp0 g_tp1 g_tm0 g_tm1 g_tz0 g_tz1 g_rs g_ps0 g_ps1 g_ps2 g_ps3 g_po0 g_po1 g_po2 g_po3 g_p20 g_p21 g_p22 g_p23
-  let ov_t = vecmax(gwin * (v(xdut.$g) gt th) * (deriv(v(xdut.$g)) gt 1e9))
+  let ov_t = vecmax(gwin * (v(xdut.$g) gt th) * (v(xdut.$g) lt tl) * (deriv(v(xdut.$g)) gt 1e9))
   if ov_t > 0
     echo "gate monitor: $g turns on inside the gap"
   end

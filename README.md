@@ -48,7 +48,36 @@ gap. docs/datasheet.md has the ports, timing and changes from the original desig
 
 ## Results
 
-RESULTS_TABLE
+From the sign-off run of `make test` on a clean clone of this commit's parent (the third CI-like
+run of this issue, `signoff run signoff/bhapre.toml`, schematic netlists with estimated wire
+loads; nothing is drawn or extracted yet). "open" rows are in `signoff/pending` with their reason.
+
+| row | limit | tt | ss_cold | ss_hot | ff_hot | state |
+|---|---|---|---|---|---|---|
+| residue_error (residue.err_mv) | <= 1.2 mV | 0.196 | 0.158 | 0.205 | see note 1 | met at tt, ss_cold, ss_hot |
+| residue_error_26m (stretch) | <= 1.2 mV | 0.204 | | | | met |
+| input_step (technique.step_mv) | <= 80 mV | 226 | see note 2 | 247 | see note 1 | open |
+| settle_time (technique.settle_ns) | reported | 19.0 | | 19.3 | | |
+| reset_input_step | reported | 238 mV | | 255 mV | | |
+| reset_settle_time | reported | 22.3 | | 27.9 | | |
+| settle_speedup (stretch) | >= 20 % | 14.7 | | | | missed |
+| comparator_high_3sigma | 3 sigma <= 60 mV, 50 samples | -30.2 / +20.5 (mean -+ 3 sigma) | | | | met (samples at tt) |
+| comparator_low_3sigma | 3 sigma <= 60 mV, 50 samples | -28.1 / +32.0 | | | | met (samples at tt) |
+| ota_offset (stretch) | reported, 50 samples | -24.4 / +25.3 mV | | | | |
+| phase_margin (loop.pm_deg) | >= 55 deg | 67.5 | 71.9 | 68.6 | 64.3 | met |
+| power (residue.power_mw) | <= 3 mW | 1.745 | | | | met |
+| model_match, model_sndr | 0.4 mV, 57 dB | | | | | open: the model comes later |
+
+Note 1: at ff_hot the gate-order monitor stopped the residue and technique runs of that sign-off
+run on a false finding (docs/failures.md 35), since fixed; the next sign-off run measures them.
+Note 2: at ss_cold the technique bench stops on a marginal gate order (docs/failures.md 34).
+
+The project's own rows (design review): seq_logic 0 failures of 51,203 checks; switch_ron
+136.9 ohm at ss_cold (<= 150); switch_leak <= 0.008 nA (<= 1); comparator_kick <= 1.56 mV (<= 3);
+ota_sum_saturation >= 54.5 mV (>= 50); ota_sum_settling <= 2.06 % (<= 3); residue_held and
+residue_memory met at tt, ss_cold and ss_hot (held_diff 0.071 / 0.024 / - mV, memory 0.06 mV/V at
+tt). Bench times of that run: residue 4 corners and technique 4 corners about 6 to 8 minutes a
+run, the whole run with its planted faults about half an hour on 8 cores.
 
 ## Commands
 

@@ -30,15 +30,18 @@ counts from the seventh).
 |---|---|---|
 | GAPE | 0.28 .. 2.86 | sampling instants: X-side switches of the sampling banks, MDAC2 top plates |
 | GAPL | 0.56 .. 2.95 | every other ending connection (VIN plates, MDAC2 bottom plates, sum bank) |
-| GAPM | ~0.75 .. 2.95 | the main OTA's feedback (MDAC1 X and Cf), after MDAC2's bottom plates |
+| GAPM | delay-line tap D10 .. 2.95 | the main OTA's feedback (MDAC1 X and Cf), after MDAC2's bottom plates |
 | GAPD | 0.52 .. 3.87 | sum_bank's decision-dependent Cref switches (break-before-make) |
 | STB | 0.81 rise | comparator strobe |
-| ORST | after GAPM's output .. ~2.3 | equalizes the main OTA's outputs, Miller nodes and inputs |
-| SEQCK | 1.24 rise | sequencer clock |
+| ORST | GAPM's output + 6 stages .. ~2.3 | equalizes the main OTA's outputs, Miller nodes and inputs |
+| SEQCK | delay-line tap D12, rise | sequencer clock, after GAPM |
 | CK / CKB | 1.29 .. 2.14 / low 0.95 .. 2.46 | SC CMFB refresh |
 
-(GAPE, GAPL, GAPD, STB, SEQCK and CK/CKB: clkgen's block bench at tt before GAPM was added,
-helper run; GAPM and ORST moved with the change of docs/failures.md 7.) Every switch gate is
+The figures are from clkgen's block bench at tt (helper run, before GAPM was added and SEQCK
+moved: GAPE, GAPL, GAPD, STB and CK/CKB kept their taps); GAPM, ORST and SEQCK were not timed
+on their own since, only checked in order by the gate-order monitor of the residue and technique
+benches. The decisions reach the sequencer 0.8 ns (DH) and 1.7 ns (DL) after the comparators
+(docs/failures.md 28). Every switch gate is
 G = EN and not GAP (cell drv), so connections open inside the gap and close when it ends.
 
 ## Changes from the original design

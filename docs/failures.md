@@ -160,3 +160,8 @@ still missed after three recorded attempts says so.
     ss_cold still stops on the same pair (MDAC2 bank 2's PO against MDAC1 bank 0's feedback),
     while the residue bench at ss_cold passes the monitor. Open: a lighter PO gate (the PMOS-LVT
     half and its dummy take most of it) or a stronger driver for it.
+35. **The gate-order monitor stopped the residue and technique benches at ff_hot (sign-off run
+    3: "g_tp1 turns on inside the gap").** Cause: a sum bank's Cref gate that was still on rose
+    by 16 mV when GAPD's edge coupled into its driver (a 14-slot residue run at ff_hot, 900.48 ns),
+    and the check for gates turning on counted any rise above 20 % of VDD. Fix: a gate turns on
+    when it rises through 20-80 % of VDD.
