@@ -48,36 +48,40 @@ gap. docs/datasheet.md has the ports, timing and changes from the original desig
 
 ## Results
 
-From the sign-off run of `make test` on a clean clone of this commit's parent (the third CI-like
-run of this issue, `signoff run signoff/bhapre.toml`, schematic netlists with estimated wire
-loads; nothing is drawn or extracted yet). "open" rows are in `signoff/pending` with their reason.
+From the fourth sign-off run of this issue: `make test` (`.ci/run`) on a clean clone of the
+commit "Gate monitor: a gate turns on when it rises through 20-80 %", schematic netlists with
+estimated wire loads; nothing is drawn or extracted yet. Its verdict was SIGNOFF FAIL only for the
+ORST fault, which now has its pending row (the README's commit runs CI again). "open" rows are
+in `signoff/pending` with their reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | state |
 |---|---|---|---|---|---|---|
-| residue_error (residue.err_mv) | <= 1.2 mV | 0.196 | 0.158 | 0.205 | see note 1 | met at tt, ss_cold, ss_hot |
+| residue_error (residue.err_mv) | <= 1.2 mV | 0.196 | 0.158 | 0.205 | 0.377 | met (schematic) |
 | residue_error_26m (stretch) | <= 1.2 mV | 0.204 | | | | met |
-| input_step (technique.step_mv) | <= 80 mV | 226 | see note 2 | 247 | see note 1 | open |
-| settle_time (technique.settle_ns) | reported | 19.0 | | 19.3 | | |
-| reset_input_step | reported | 238 mV | | 255 mV | | |
-| reset_settle_time | reported | 22.3 | | 27.9 | | |
+| input_step (technique.step_mv) | <= 80 mV | 226 | not measured (note) | 247 | 207 | open |
+| settle_time (technique.settle_ns) | reported | 19.0 | | 19.3 | 16.3 | |
+| reset_input_step (mV) | reported | 238 | | 255 | 226 | |
+| reset_settle_time (ns) | reported | 22.3 | | 27.9 | 17.7 | |
 | settle_speedup (stretch) | >= 20 % | 14.7 | | | | missed |
-| comparator_high_3sigma | 3 sigma <= 60 mV, 50 samples | -30.2 / +20.5 (mean -+ 3 sigma) | | | | met (samples at tt) |
+| comparator_high_3sigma | 3 sigma <= 60 mV, 50 samples | -30.2 / +20.5 (mean -/+ 3 sigma) | | | | met (samples at tt) |
 | comparator_low_3sigma | 3 sigma <= 60 mV, 50 samples | -28.1 / +32.0 | | | | met (samples at tt) |
 | ota_offset (stretch) | reported, 50 samples | -24.4 / +25.3 mV | | | | |
 | phase_margin (loop.pm_deg) | >= 55 deg | 67.5 | 71.9 | 68.6 | 64.3 | met |
-| power (residue.power_mw) | <= 3 mW | 1.745 | | | | met |
+| power (residue.power_mw) | <= 3 mW | 1.745 | (1.19) | (1.61) | (2.66) | met |
 | model_match, model_sndr | 0.4 mV, 57 dB | | | | | open: the model comes later |
 
-Note 1: at ff_hot the gate-order monitor stopped the residue and technique runs of that sign-off
-run on a false finding (docs/failures.md 35), since fixed; the next sign-off run measures them.
-Note 2: at ss_cold the technique bench stops on a marginal gate order (docs/failures.md 34).
+Note: at ss_cold the technique bench stops on its gate-order monitor: MDAC2's PO gate is still
+partly on when MDAC1's feedback opens (docs/failures.md 34).
 
-The project's own rows (design review): seq_logic 0 failures of 51,203 checks; switch_ron
-136.9 ohm at ss_cold (<= 150); switch_leak <= 0.008 nA (<= 1); comparator_kick <= 1.56 mV (<= 3);
-ota_sum_saturation >= 54.5 mV (>= 50); ota_sum_settling <= 2.06 % (<= 3); residue_held and
-residue_memory met at tt, ss_cold and ss_hot (held_diff 0.071 / 0.024 / - mV, memory 0.06 mV/V at
-tt). Bench times of that run: residue 4 corners and technique 4 corners about 6 to 8 minutes a
-run, the whole run with its planted faults about half an hour on 8 cores.
+The project's own rows (design review), same run: seq_logic 0 failures of 51,203 checks;
+switch_ron 136.9 ohm at ss_cold (<= 150); switch_leak <= 0.008 nA (<= 1); residue_held
+0.024-0.080 mV (<= 0.1); residue_memory 0.048-0.139 mV/V (within +-0.5); comparator_kick
+<= 1.56 mV (<= 3); ota_sum_saturation >= 54.5 mV (>= 50); ota_sum_settling <= 2.06 % (<= 3).
+
+Bench times of that run (8 cores; sum of its runs and the longest run, in seconds): residue
+1374 / 373, technique 1151 / 311, residue26 331, comparator 54 runs 326 / 7.5, offset 50 runs
+42, ota_sum 28, loop 3, switch 1; planted faults: ORST 1172 / 303, comparator faults 281 and 291,
+loop 2. The whole run took about 19 minutes (spec 534 s, faults 590 s).
 
 ## Commands
 
