@@ -49,6 +49,12 @@ def at(t, y, when):
     return np.interp(when, t, y)
 
 
+def decision(dh, dl, half):
+    """The sub-ADC decision from the two comparator outputs (scalars or arrays):
+    D = +1 if DH is high, -1 if DL is low, else 0."""
+    return np.where(np.asarray(dh) > half, 1, np.where(np.asarray(dl) < half, -1, 0))
+
+
 def figure(name, value, fmt="{:.4f}"):
     if not np.isfinite(value):
         raise SystemExit(f"{name}: not finite")

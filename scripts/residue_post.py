@@ -15,7 +15,7 @@ before MDAC2's top plate opens. MDAC2 bank s mod 4 holds it through slot s + 3.
 """
 import numpy as np
 
-from benchdata import at, echoed, figure, read_wrdata, require_gate_monitor, run_dir
+from benchdata import at, decision, echoed, figure, read_wrdata, require_gate_monitor, run_dir
 
 VREF = 0.6
 RESET_SLOTS = 3
@@ -39,7 +39,7 @@ def main():
     hi = at(t, w["v(d1h)"], tr)
     lo = at(t, w["v(d1l)"], tr)
     half = 0.5 * max(w["v(d1h)"].max(), w["v(d1l)"].max(), 1.0)
-    d = np.where(hi > half, 1, np.where(lo < half, -1, 0))
+    d = decision(hi, lo, half)
     ideal = 2 * vin - d * VREF
     e = vres - ideal
     c = s >= WARMUP

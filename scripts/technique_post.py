@@ -12,7 +12,7 @@ falling through VDD/2) and ends at the end of the slot.
 """
 import numpy as np
 
-from benchdata import at, echoed, figure, read_wrdata, require_gate_monitor, run_dir
+from benchdata import at, decision, echoed, figure, read_wrdata, require_gate_monitor, run_dir
 from settling import peak_abs, settling_time
 
 VREF = 0.6
@@ -51,9 +51,7 @@ def figures(w, T, n, first_slot):
         # the pre-charge target of sample s, with the decision the circuit took
         vin = at(t, w["v(vsp)"] - w["v(vsn)"], t0 + (s + 1) * T - 1e-9)
         tp = t0 + (s + 2) * T - 0.1e-9
-        dh = at(t, w["v(xdut.dh)"], tp) > half
-        dl = at(t, w["v(xdut.dl)"], tp) > half
-        d = 1 if dh else (-1 if not dl else 0)
+        d = int(decision(at(t, w["v(xdut.dh)"], tp), at(t, w["v(xdut.dl)"], tp), half))
         sum_errs.append(abs(at(t, so, tp) - (2.5 * vin - 1.5 * d * VREF)))
     return (1e3 * max(steps), 1e3 * max(peaks), 1e9 * max(settles), 1e3 * max(sum_errs),
             steps, settles)
