@@ -51,8 +51,9 @@ gap. docs/datasheet.md has the ports, timing and changes from the original desig
 From the fourth sign-off run of this issue: `make test` (`.ci/run`) on a clean clone of the
 commit "Gate monitor: a gate turns on when it rises through 20-80 %", schematic netlists with
 estimated wire loads; nothing is drawn or extracted yet. Its verdict was SIGNOFF FAIL only for the
-ORST fault, which now has its pending row (the README's commit runs CI again). "open" rows are
-in `signoff/pending` with their reason.
+ORST fault, which then got its pending row; the fifth run (`.ci/run` with an empty HOME on a
+clean clone of the commit that added it) gave the same figures and ended SIGNOFF OPEN, exit 0.
+"open" rows are in `signoff/pending` with their reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | state |
 |---|---|---|---|---|---|---|

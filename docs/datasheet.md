@@ -66,7 +66,7 @@ Cs = Cf = 0.75 pF, a 2.375 pF load, Cc = 0.5 pF, a two-stage folded-cascode Mill
 
 ## Power
 
-Total VDD power over the residue bench's counted samples at 20 MS/s (sign-off run 3 of this
+Total VDD power over the residue bench's counted samples at 20 MS/s (sign-off run 4 of this
 issue, schematic): 1.745 mW at tt (the row's limit is 3 mW), 1.19 mW at ss_cold, 1.61 mW at
 ss_hot, 2.66 mW at ff_hot. Its split among the blocks was not measured in the IP; the block
 benches gave about 1.03 mW for ota_main and 0.41 mW for ota_sum at tt (helper runs).
