@@ -23,7 +23,9 @@ Vrstn rstn 0 {vdd}
 Vck ck 0 0
 Vckb ckb 0 {vdd}
 
-XDUT vdd 0 xp xn outp outn vcm ibm orst rstn ck ckb ota_main
+XDUT vdd 0 xp xn outp outn mp mn vm vcm ibm orst rstn ck ckb ota_main
+* the Miller pair in its connected state (PO on, PS off; its pre-charge bus on VCM)
+XMIL mp mn outp outn vcm vcm vm vdd 0 vdd 0 0 miller_pair
 
 * Tian probes (B = OTA input pin, A = bank side); ac values set in .control
 VTP xp xap dc 0 ac 0

@@ -19,7 +19,9 @@ Vck ck 0 pulse(0 {vdd} 0.9n 0.1n 0.1n 1.0n 50n)
 Vckb ckb 0 pulse({vdd} 0 0.8n 0.1n 0.1n 1.2n 50n)
 Vrstn rstn 0 pwl(0 0 48n 0 48.1n {vdd})
 
-XDUT vdd 0 xp xn outp outn vcm ibm orst rstn ck ckb ota_main
+XDUT vdd 0 xp xn outp outn mp mn vm vcm ibm orst rstn ck ckb ota_main
+* the Miller pair in its connected state (PO on, PS off; its pre-charge bus on VCM)
+XMIL mp mn outp outn vcm vcm vm vdd 0 vdd 0 0 miller_pair
 * the OTA inputs are open in slot 0; 10 GOhm only defines their start
 RXP xp vcmx 10g
 RXN xn vcmx 10g

@@ -1,11 +1,13 @@
 ota_sum block bench: ota_sum + bias + two sum_banks driving two mdac2_banks (1 pF a side)
-* Design review R10: runs at every corner. Prints (name = number):
+* Design review R10: runs at every corner. With pair = 1 (--at pair=1) each MDAC2 bank has its
+* switched Miller capacitor pair (cells/miller_pair.spice, 0.16 pF a side and its switches) on the
+* SOP/SON bus with it, as in the top: about 1.2 pF a side. Prints (name = number):
 *   sat_margin_mv  smallest |Vds| - |Vdsat| (BSIM4 vdsat) over ota_sum's amplifier and bias devices
 *                  (XMT, XM1..XM8, XM7C, XM8C, XB1..XB7; not its switches or logic) at the end of
 *                  transfer slots with the output at +-0.78 V (the extremes, 0.51 / 1.29 V a side)
 *                  and at +-0.1 V (near its common mode)
 *   sat_margin_cm_mv  the same, output near its common mode only
-*   err40_pct      |SO - (2.5*Vin - 1.5*D*0.6)| 40 ns after the end of the gap, in % of the 0.78 V
+*   err40_pct      |SO - (ka*Vin - kb*D*0.6)| 40 ns after the end of the gap, in % of the 0.78 V
 *                  step, worse of the +0.78 and -0.78 V targets (two of each)
 *   err_end_pct    the same at the end of the slot (49.9 ns)
 *   a0_db          DC gain -d(SOP-SON)/d(SXP-SXN) between +0.1 and -0.1 V outputs, each settled for 300 ns
@@ -13,13 +15,22 @@ ota_sum block bench: ota_sum + bias + two sum_banks driving two mdac2_banks (1 p
 * Timing as in the common part: slot 50 ns, gap 0..2.5 ns (GAPE/GAPL), Cref switches from 3.5 ns
 * (GAPD), CMFB refresh CK 0.9..2.0 ns, CKB low 0.8..2.1 ns; ideal enables with 0.1 ns edges.
 * Slot n: bank n mod 2 samples Vin(n); slot n+1: it transfers with D(n) into a reset mdac2_bank.
-* Samples: (Vin, D) = (+48 mV, +1) -> -0.78 V, (-48 mV, -1) -> +0.78 V alternating (slots 1..6),
-* then (+-40 mV, 0) -> +-0.1 V (slots 7..10; slots 9 and 10 last 300 ns). RSTN low (CMFB preset) until 51 ns.
+* The sum bank's gains ka, kb (cells/sum_bank.spice: SO = (Cin Vin - Cref D Vref)/Csum, 16 : 9 : 5
+* gives 3.2 and 1.8) set the inputs: (Vin, D) = (+vhi, +1) -> -0.78 V, (-vhi, -1) -> +0.78 V
+* alternating (slots 1..6), then (+-vlo, 0) -> +-0.1 V (slots 7..10; slots 9 and 10 last 300 ns),
+* with vhi = (0.6 kb - 0.78)/ka (93.75 mV) and vlo = 0.1/ka. RSTN low (CMFB preset) until 51 ns.
 * SXP/SXN have 1 Gohm DC paths to VCMS (operating point only; 0.6 ms time constant).
-* Cells: bias, ota_sum, sum_bank, mdac2_bank. Each figure comes from a meas that starts from a
+* Cells: bias, ota_sum, sum_bank, mdac2_bank, miller_pair. Each figure comes from a meas that starts from a
 * sentinel; if any is missing the bench prints why and no figure (the meas lines themselves also
 * print as name = value).
 
+* pair = 1: the Miller pairs ride with the MDAC2 banks; pair = 0: their switches stay open
+.param pair=0
+* the sum bank's gains and the inputs they ask for the +-0.78 V and +-0.1 V targets
+.param ka=3.2
+.param kb=1.8
+.param vhi={(0.6 * kb - 0.78) / ka}
+.param vlo={0.1 / ka}
 Vdd vdd 0 {vdd}
 Vdds vdds vdd 0
 Vcm vcm 0 0.9
@@ -44,7 +55,7 @@ Rdcn sxn vcms 1G
 * input: Vin(n) held through slot n, changed 1 ns into the next slot (after SI opens)
 Evinp vinp vcm vind 0 0.5
 Evinn vinn vcm vind 0 -0.5
-Vind vind 0 PWL(0n {0.048} 0.95n {0.048} 1.05n {0.048} 50.95n {0.048} 51.05n {-0.048} 100.95n {-0.048} 101.05n {0.048} 150.95n {0.048} 151.05n {-0.048} 200.95n {-0.048} 201.05n {0.048} 250.95n {0.048} 251.05n {-0.048} 300.95n {-0.048} 301.05n {0.04} 350.95n {0.04} 351.05n {-0.04} 400.95n {-0.04} 401.05n {0.04} 450.95n {0.04} 451.05n {-0.04})
+Vind vind 0 PWL(0n {vhi} 0.95n {vhi} 1.05n {vhi} 50.95n {vhi} 51.05n {-vhi} 100.95n {-vhi} 101.05n {vhi} 150.95n {vhi} 151.05n {-vhi} 200.95n {-vhi} 201.05n {vhi} 250.95n {vhi} 251.05n {-vhi} 300.95n {-vhi} 301.05n {vlo} 350.95n {vlo} 351.05n {-vlo} 400.95n {-vlo} 401.05n {vlo} 450.95n {vlo} 451.05n {-vlo})
 * bank A enables (complements XB = VDD - X)
 Vsia sia 0 PWL(0n 0 2.45n 0 2.55n {vdd} 50.25n {vdd} 50.35n 0 102.45n 0 102.55n {vdd} 150.25n {vdd} 150.35n 0 202.45n 0 202.55n {vdd} 250.25n {vdd} 250.35n 0 302.45n 0 302.55n {vdd} 350.25n {vdd} 350.35n 0 402.45n 0 402.55n {vdd} 450.25n {vdd} 450.35n 0 752.45n 0 752.55n {vdd} 1050.25n {vdd} 1050.35n 0)
 Esiba siba 0 vdd sia 1
@@ -85,6 +96,17 @@ Vpry pry 0 PWL(0n {vdd} 50.25n {vdd} 50.35n 0 52.45n 0 52.55n {vdd} 100.25n {vdd
 Epsby psby 0 vdd psy 1
 Eprby prby 0 vdd pry 1
 XLY vcm vcm sop son s2 s2 vcm vdd 0 on off psy psby pry prby off on off on mdac2_bank
+* the Miller pairs of banks X and Y (pair = 1): on the SOP/SON bus while their bank is pre-charged
+* (PS), and emptied to VCM (output side) and VM (Miller side) while it is reset (PO)
+Vvm vm 0 0.8
+Bmsx msx 0 V = {pair} * v(psx)
+Bmox mox 0 V = {pair} * v(prx)
+Bmoxb moxb 0 V = v(vdd) - v(mox)
+XMX vm vm vcm vcm sop son vm vdd 0 mox moxb msx miller_pair
+Bmsy msy 0 V = {pair} * v(psy)
+Bmoy moy 0 V = {pair} * v(pry)
+Bmoyb moyb 0 V = v(vdd) - v(moy)
+XMY vm vm vcm vcm sop son vm vdd 0 moy moyb msy miller_pair
 
 .control
 set num_threads=1

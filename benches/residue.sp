@@ -1,11 +1,10 @@
 Bhapre residue bench: a code-crossing sequence through 50 ohm at 20 MS/s, from reset
 * Case 1 of the specification: err_mv (mean removed), power_mw, err_held_mv, cm_mv; the figures
 * come from the post script scripts/residue_post.py. The sequence is tests/cases/residue_sequence.txt
-* (20 warm-up slots, then two periods of 14 counted samples).
+* (its warm-up slots, then 24 counted samples; the include sets nslots).
 .include $ROOT/cells/bhapre.spice
 .model bhapre_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq.vvp"] delay=0.1n
 .param tslot=50n
-.param nslots=48
 .include $ROOT/tests/cases/residue_input.sp
 .include $ROOT/benches/residue_common.inc
 .end

@@ -1,5 +1,6 @@
 * Shared body of the residue benches (benches/residue.sp, benches/residue26.sp), which set
-* .param tslot and nslots and include their input case before this file.
+* .param tslot and include their input case (which sets nslots and nwarm, the warm-up slots)
+* before this file.
 * The IP runs from reset: RSTN low for 2.5 slots, so the sequencer's slot 0 starts at the CLK
 * rise at 3 tslot; the input of slot s is flat from 7 ns into the slot; sample s is taken at
 * the CLK rise that ends slot s and its residue is on OUTP - OUTN at the end of slot s + 2.
@@ -7,6 +8,7 @@
 
 .csparam tslot={tslot}
 .csparam nslots={nslots}
+.csparam nwarm={nwarm}
 .csparam tstop={(3 + nslots + 3) * tslot}
 
 vdd vdd 0 {vdd}
@@ -26,6 +28,11 @@ xdut vdd 0 inp inn refp refn vcm clk rstn pcen outp outn s2p s2n d1h d1l bhapre
 
 .control
 set num_threads=1
+* ngspice lowers trtol to 1 for the whole circuit when XSPICE devices (here the sequencer's
+* d_cosim) are present; 3 agrees better with a reference at reltol 1e-4 and takes 0.6 times as
+* long (residue bench at tt: output CM 0.9129 against 0.9128 V, power 1.837 against 1.836 mW;
+* trtol 1 gave 0.949 V and 1.745 mW: docs/failures.md 41)
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vdd) v(vsp) v(vsn) v(outp) v(outn) v(d1h) v(d1l) v(xdut.sop) v(xdut.son) v(xdut.dh) v(xdut.dl) v(xdut.xm2b0.bp) v(xdut.xm2b0.bn) v(xdut.xm2b0.topp) v(xdut.xm2b0.topn) v(xdut.xm2b1.bp) v(xdut.xm2b1.bn) v(xdut.xm2b1.topp) v(xdut.xm2b1.topn) v(xdut.xm2b2.bp) v(xdut.xm2b2.bn) v(xdut.xm2b2.topp) v(xdut.xm2b2.topn) v(xdut.xm2b3.bp) v(xdut.xm2b3.bn) v(xdut.xm2b3.topp) v(xdut.xm2b3.topn)
@@ -33,7 +40,7 @@ let tstep_max = 0.2n
 tran 20p $&tstop 0 $&tstep_max
 let vdd_v = vecmax(v(vdd))
 * VDD power over the counted samples (from the first counted slot to the end)
-let t_from = (3 + 20) * tslot
+let t_from = (3 + nwarm) * tslot
 meas tran iavg avg i(vdd) from=$&t_from to=$&tstop
 let power_mw = -iavg * vdd_v * 1e3
 echo "power_mw = $&power_mw"

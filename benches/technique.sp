@@ -32,6 +32,11 @@ xdut vdd 0 inp inn refp refn vcm clk rstn pcen outp outn s2p s2n d1h d1l bhapre
 
 .control
 set num_threads=1
+* ngspice lowers trtol to 1 for the whole circuit when XSPICE devices (here the sequencer's
+* d_cosim) are present; 3 agrees better with a reference at reltol 1e-4 and takes 0.6 times as
+* long (residue bench at tt: output CM 0.9129 against 0.9128 V, power 1.837 against 1.836 mW;
+* trtol 1 gave 0.949 V and 1.745 mW: docs/failures.md 41)
+set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vsp) v(vsn) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.gapl) v(xdut.sop) v(xdut.son) v(xdut.dh) v(xdut.dl) v(d1h) v(d1l)

@@ -47,7 +47,7 @@ abrout [d_s1_2 d_s1_1 d_s1_0 d_ep_2 d_ep_1 d_ep_0 d_em_2 d_em_1 d_em_0 d_ez_2 d_
 .model bhapre_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
 
 * --- main OTA and its three banks (MDAC1)
-xota VDD VSS XP XN OUTP OUTN VCM IBM ORST RSTN CK CKB ota_main
+xota VDD VSS XP XN OUTP OUTN MP MN VM VCM IBM ORST RSTN CK CKB ota_main
 * wire loads, estimated until the core is drawn: X bus 20 fF, OUT bus 60 fF a side
 cwxp XP VSS 20f
 cwxn XN VSS 20f
@@ -112,6 +112,27 @@ xdtz1 VDD VSS en_tz_1 GAPD g_tz1 gb_tz1 drv
 xmrsp SOP g_rs VCM VSS sky130_fd_pr__nfet_03v3_nvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xmrsn SON g_rs VCM VSS sky130_fd_pr__nfet_03v3_nvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 xdrs VDD VSS en_rs GAPL g_rs gb_rs drv
+
+* --- ota_main's four switched Miller pairs (cells/miller_pair.spice): pair b rides with MDAC2
+* bank b, pre-charged on the SOP/SON bus with it and connected as ota_main's Cc while the bank is
+* the load; own drivers with the bank's enables: the connection (PO) on GAPM, as the rest of the
+* main OTA's feedback (it opens after MDAC2's sampling instant and plates), the pre-charge (PS) on
+* GAPE; GAPL (~35 drv inputs) and the PO gates stay as fast as before
+xmp0 MP MN OUTP OUTN SOP SON VM VDD VSS g_mo0 gb_mo0 g_ms0 miller_pair
+xdmo0 VDD VSS en_p2_2 GAPM g_mo0 gb_mo0 drv
+xdms0 VDD VSS en_p2_1 GAPE g_ms0 gb_ms0 drv
+xmp1 MP MN OUTP OUTN SOP SON VM VDD VSS g_mo1 gb_mo1 g_ms1 miller_pair
+xdmo1 VDD VSS en_p2_3 GAPM g_mo1 gb_mo1 drv
+xdms1 VDD VSS en_p2_2 GAPE g_ms1 gb_ms1 drv
+xmp2 MP MN OUTP OUTN SOP SON VM VDD VSS g_mo2 gb_mo2 g_ms2 miller_pair
+xdmo2 VDD VSS en_p2_0 GAPM g_mo2 gb_mo2 drv
+xdms2 VDD VSS en_p2_3 GAPE g_ms2 gb_ms2 drv
+xmp3 MP MN OUTP OUTN SOP SON VM VDD VSS g_mo3 gb_mo3 g_ms3 miller_pair
+xdmo3 VDD VSS en_p2_1 GAPM g_mo3 gb_mo3 drv
+xdms3 VDD VSS en_p2_0 GAPE g_ms3 gb_ms3 drv
+* wire load of the MP/MN bus to the four pairs, estimated until the core is drawn
+cwmp MP VSS 10f
+cwmn MN VSS 10f
 
 * MDAC2 bank 0: stage-2 slot s = 0 mod 4, pre-charge 1, sample (load of ota_main) 2, hold 3
 xm2b0 OUTP OUTN SOP SON S2P S2N VCM VDD VSS g_pt0 gb_pt0 g_ps0 gb_ps0 VSS VDD g_po0 gb_po0 g_p20 gb_p20 mdac2_bank

@@ -1,17 +1,19 @@
 * ota_main: main OTA of MDAC1 (Bhapre)
-* PMOS-input (LVT) folded-cascode first stage, class-A NMOS second stage,
-* RC Miller compensation, first-stage output common mode held by its own current-replica loop,
-* switched-capacitor CMFB on the output (CK: refresh capacitors on the outputs and CTLS, inside
-* the gap; CKB: refresh capacitors on VCM and VBPLF). Fully differential: OUTP - OUTN = -A (XP - XN).
-* ORST (and RSTN low) short OUTP-OUTN, XP-XN and the Miller nodes (first-stage outputs V1P-V1N
-* and the Rz-Cc junctions MP-MN). The Miller-node shorts (EQM) are held past the fall of ORST
-* (1.1 to 2.5 ns past the end of the gap over the corners) so that they are still on when the
-* pre-charged load is connected: the output step then charges Cc without steering the second
-* stage, and the evaluation starts from neutral Miller nodes (design review R3). The output and
-* input shorts follow ORST exactly (R2).
+* PMOS-input (LVT) folded-cascode first stage, class-A NMOS second stage, RC Miller
+* compensation through switched capacitor pairs outside this cell (cells/miller_pair.spice: four
+* pairs, each pre-charged with the MDAC2 bank it serves, so that Cc holds about Vres when it
+* connects; design review R3, issue 4 case 1), first-stage output common mode held by its own
+* current-replica loop, switched-capacitor CMFB on the output (CK: refresh capacitors on the
+* outputs and CTLS, inside the gap; CKB: refresh capacitors on VCM and VBPLF).
+* Fully differential: OUTP - OUTN = -A (XP - XN).
+* Ports MP, MN: the Rz ends of the compensation (Rz-Cc junctions), to the active Miller pair;
+* VM: the operating point of MP/MN (a replica of the first-stage output common mode), to which
+* the pre-charging pair's Miller-side plates go.
+* ORST (and RSTN low) short OUTP-OUTN, XP-XN and the first-stage outputs V1P-V1N (R2); the
+* Miller pair is open then, so the whole OTA starts each evaluation balanced.
 * RSTN low also presets the CMFB charges (CTLS to VBPLF, outputs to VCM) (design review R5).
 * IBM: bias input, a diode-connected PMOS (V(IBM) ~ 0.6 V at tt); the bias cell sinks 20 uA out of it.
-.subckt ota_main VDD VSS XP XN OUTP OUTN VCM IBM ORST RSTN CK CKB
+.subckt ota_main VDD VSS XP XN OUTP OUTN MP MN VM VCM IBM ORST RSTN CK CKB
 
 *** bias (all currents are ratios of the 20 uA drawn from IBM) ***
 * IBM diode: 4 units of 4/1 (5 uA a unit; equal fingers make the mirror ratios exact);
@@ -92,16 +94,17 @@ XM2N OUTN V1N VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=0.5 nf=20 ad=5.8 as=5.8 pd=
 XM3P OUTP CTL VDD VDD sky130_fd_pr__pfet_01v8 w=37.8 l=0.5 nf=21 ad=10.96 as=10.96 pd=76.18 ps=76.18
 XM3N OUTN CTL VDD VDD sky130_fd_pr__pfet_01v8 w=37.8 l=0.5 nf=21 ad=10.96 as=10.96 pd=76.18 ps=76.18
 
-*** compensation: Rz in series with Cc from V1 to OUT ***
-* Cc = 0.16 pF: GBW = gm1 / (2 pi Cc) ~ 130 MHz into 1.3 pF, and small enough that Co (Cc counts in
-* it, the Miller nodes being held at the load connection) stays ~0.23 pF; Rz ~ 2.8 kOhm for phase margin
-XRZP V1P MP VSS sky130_fd_pr__res_high_po w=0.35 l=2
-XRZN V1N MN VSS sky130_fd_pr__res_high_po w=0.35 l=2
-XCCP OUTP MP sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-XCCN OUTN MN sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-* wire/plate load, estimated until extracted
-CPCCP MP VSS 8f
-CPCCN MN VSS 8f
+*** compensation: Rz from V1 to the Miller pair (Cc and its switches in cells/miller_pair.spice) ***
+* Rz ~ 2 kOhm: with the pair's two on-switches (~0.5 + ~0.4 kOhm) the series resistance is ~2.9 kOhm,
+* the value that set the phase margin with Cc = 0.16 pF
+XRZP V1P MP VSS sky130_fd_pr__res_high_po w=0.35 l=1.4
+XRZN V1N MN VSS sky130_fd_pr__res_high_po w=0.35 l=1.4
+* VM: the nominal first-stage output level, a copy of one sense finger (1/0.5) at its loop current
+* (10 uA, two IBM units), so that a pre-charged pair's Miller plates start where MP/MN sit
+XMVM VM IBM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMVD VM VM VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* VM decoupling (~0.6 pF NMOS gate): the pre-charging plates draw their charge from it
+XCVM VSS VM VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 *** output SC CMFB ***
 * sense capacitors, 20 fF each (small: they load the output)
@@ -135,7 +138,7 @@ VCMP CTL CTLS 0
 ICMP VSS CTL 0
 
 *** reset and equalization ***
-* RST = not RSTN; EQ = ORST or RST; EQM = EQ with its fall delayed (Miller-node shorts)
+* RST = not RSTN; EQ = ORST or RST
 XIR1P RST RSTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIR1N RST RSTN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * NOR(ORST, RST) = EQB
@@ -145,36 +148,18 @@ XNON1 EQB ORST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=
 XNON2 EQB RST VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIEP EQ EQB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
 XIEN EQ EQB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-* fall-delay stage: fast pull-up, 10 uA pull-down (mirror of VBN, so the delay follows the bias,
-* not the corner's inverter speed) discharging DLY
-XDLP DLY EQB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XDLN DLY EQB DLS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XDLI DLS VBN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58
-* delay capacitor (12.5 fF): EQM falls 1.6 / 2.5 / 1.15 / 2.0 ns after the end of the gap (tt /
-* ss_cold / ff_hot / ss_hot), i.e. after the pre-charged load is on
-XCDL DLY VSS sky130_fd_pr__cap_mim_m3_1 w=2.5 l=2.5
-XIM1P EQMB DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XIM1N EQMB DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XIM2P EQM EQMB VDD VDD sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.49 as=0.49 pd=3.94 ps=3.94
-XIM2N EQM EQMB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 * output short: LVT transmission gate (mid-rail at ss_cold, low leakage at ff_hot)
 XEON OUTP EQ OUTN VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XEOP OUTP EQB OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * input short: plain NMOS at VCMX ~ 0.5 V
 XEX XP EQ XN VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* Miller-node short: native NMOS (V1 ~ 0.8 V); held through the load connection so that the
-* output step charges Cc without steering the second stage
-XEM V1P EQM V1N VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* Rz-Cc junction short: takes the Cc charge of the output step directly, so that it does not flow
-* through Rz into V1 (the V1 short alone leaves ~25 mV on V1 for ~0.5 ns at a 0.6 V step)
-XEMC MP EQM MN VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* half-size dummies on EQMB at each end of the two shorts: they cancel the channel charge that
-* would kick V1 CM (and through M2 the output CM) at each edge of EQM; uncancelled, the kick
-* inside CK is taken up by the CMFB refresh and shifts the output CM by +20..+40 mV
-XDM1P V1P EQMB V1P VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDM1N V1N EQMB V1N VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDMCP MP EQMB MP VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XDMCN MN EQMB MN VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* first-stage output short: native NMOS (V1 ~ 0.8 V); MP/MN follow through Rz
+XEM V1P EQ V1N VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* half-size dummies on EQB at each end: they cancel the channel charge that would kick V1 CM
+* (and through M2 the output CM) at each edge of EQ; uncancelled, the kick inside CK is taken up
+* by the CMFB refresh and shifts the output CM by +20..+40 mV
+XDM1P V1P EQB V1P VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XDM1N V1N EQB V1N VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * RSTN low: CMFB sense node to its nominal level (LVT NMOS at ~0.6 V), outputs to VCM (LVT
 * transmission gates, mid-rail)
 XRCT CTLS RST VBPLF VSS sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -1,8 +1,9 @@
 """Print the time of each bench of a signoff run, from its run folders.
 
-A run folder holds run.sp (written when the run starts) and run.log (and post.log, when the
-bench has a post script), written until it ends; their modification times give the run's wall
-time. Usage: python3 scripts/bench_times.py build/signoff/bhapre
+A run folder holds run.sp (written when the run starts) and the files the run writes until it
+ends (run.log, data, post.log); the newest modification time gives the run's wall time. A run
+that signoff stopped at its time-out shows only the time until its last write (the signoff
+report names such runs). Usage: python3 scripts/bench_times.py build/signoff/bhapre
 """
 import sys
 from collections import defaultdict
@@ -17,7 +18,7 @@ def main():
     per = defaultdict(list)
     for sp in runs:
         d = sp.parent
-        ends = [p.stat().st_mtime for p in (d / "run.log", d / "post.log") if p.exists()]
+        ends = [p.stat().st_mtime for p in d.iterdir() if p.is_file()]
         if not ends:
             continue
         rel = d.relative_to(root).parts

@@ -12,16 +12,21 @@ before MDAC2's top plate opens. MDAC2 bank s mod 4 holds it through slot s + 3.
                its value one input period (PERIOD slots) later, after the same inputs: what is
                left of the start-up (design review R5: the bench fails above 1 mV)
   d_errors     decisions that differ from the ideal +-Vref/4 thresholds, outside a +-60 mV band
+  crossing_missing  thresholds (of the two) next to which the counted samples within 35 mV did
+               not give both neighbouring codes (issue 4, case 3: a crossing never exercised
+               hides a Cs/Cf ratio error)
 """
 import numpy as np
 
 from benchdata import at, decision, echoed, figure, read_wrdata, require_gate_monitor, run_dir
+from make_cases import PERIOD as INPUT_PERIOD
+from make_cases import RESET_SLOTS
+from make_cases import RESIDUE_WARMUP as WARMUP
 
 VREF = 0.6
-RESET_SLOTS = 3
-WARMUP = 20               # slots before the first counted sample (scripts/make_cases.py)
-PERIOD = 14              # slots of the residue case's input period (scripts/make_cases.py)
+PERIOD = len(INPUT_PERIOD)  # slots of the residue case's input period
 CM_LIMIT_MV = 1.0
+NEAR_V = 0.035              # a sample is next to a threshold within this distance
 
 
 def main():
@@ -76,6 +81,14 @@ def main():
     dref = np.where(vin > VREF / 4, 1, np.where(vin < -VREF / 4, -1, 0))
     d_errors = int(np.sum((d != dref) & band & c))
 
+    missing = 0
+    for th_v, code in ((VREF / 4, 1), (-VREF / 4, -1)):
+        near = c & (np.abs(vin - th_v) <= NEAR_V)
+        codes = set(int(x) for x in d[near])
+        if not {0, code} <= codes:
+            print(f"# threshold {th_v*1e3:+.0f} mV: codes {sorted(codes)} next to it, not both 0 and {code:+d}")
+            missing += 1
+
     for k in np.where(c)[0]:
         print(f"# sample {k:2d} vin {vin[k]*1e3:+8.2f} mV  D {d[k]:+d}  vres {vres[k]*1e3:+9.3f} mV"
               f"  err {e[k]*1e3:+8.3f} mV  held err {(held[k]-ideal[k])*1e3:+8.3f} mV")
@@ -88,6 +101,7 @@ def main():
     figure("cm_main_v", cm_main[0])
     figure("cm_sum_v", cm_sum[0])
     figure("d_errors", d_errors, "{:d}")
+    figure("crossing_missing", missing, "{:d}")
     if cm_mv > CM_LIMIT_MV:
         raise SystemExit(f"output common mode still moving by {cm_mv:.3f} mV after the warm-up (R5)")
 

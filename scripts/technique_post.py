@@ -7,7 +7,8 @@ falling through VDD/2) and ends at the end of the slot.
   peak_mv     the same over the first 5 ns
   settle_ns   longest time from the end of the gap until OUTP - OUTN stays within 1.2 mV of its
               value at the end of the slot
-  sum_err_mv  largest |SO - (2.5 Vin - 1.5 D Vref)| at the end of the pre-charge slot (s + 1)
+  sum_err_mv  largest |SO - (K_IN Vin - K_REF D Vref)| at the end of the pre-charge slot (s + 1),
+              the target of cells/sum_bank.spice (Cin / Csum = 3.2, Cref / Csum = 1.8)
   speedup_pct how much shorter settle_ns is than reset_settle_ns
 """
 import numpy as np
@@ -20,6 +21,7 @@ RESET_SLOTS = 3
 WARMUP = 6
 TAIL_SLOTS = 3
 TOL = 1.2e-3
+K_IN, K_REF = 3.2, 1.8     # sum_bank: Cin : Cref : Csum = 16 : 9 : 5
 
 
 def gap_end(t, gapl, t_from, half):
@@ -52,7 +54,7 @@ def figures(w, T, n, first_slot):
         vin = at(t, w["v(vsp)"] - w["v(vsn)"], t0 + (s + 1) * T - 1e-9)
         tp = t0 + (s + 2) * T - 0.1e-9
         d = int(decision(at(t, w["v(xdut.dh)"], tp), at(t, w["v(xdut.dl)"], tp), half))
-        sum_errs.append(abs(at(t, so, tp) - (2.5 * vin - 1.5 * d * VREF)))
+        sum_errs.append(abs(at(t, so, tp) - (K_IN * vin - K_REF * d * VREF)))
     return (1e3 * max(steps), 1e3 * max(peaks), 1e9 * max(settles), 1e3 * max(sum_errs),
             steps, settles)
 

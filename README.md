@@ -4,9 +4,12 @@ Bhapre is the first stage of a 10-bit, 20 MS/s pipeline ADC in SKY130 at 1.8 V: 
 differential, double-sampled 1.5-bit MDAC (flip-around, Cs = Cf = 0.5 pF a side) whose main
 OTA is shared by three rotating capacitor banks, and whose load, the four rotating sampling banks
 of MDAC2 (1 pF a side), is pre-charged by a summing OTA before it is connected. The summing OTA
-drives the load to 2.5 Vin - 1.5 D Vref, the estimate that leaves the main OTA no initial step
-for the residue 2 Vin - D Vref, so that the main OTA starts each evaluation inside its linear
-range. The technique is that of "A novel passive charge re-distribution technique for switched
+drives the load to 3.2 Vin - 1.8 D Vref, the estimate that leaves the main OTA no initial step
+for the residue 2 Vin - D Vref once the load shares its charge with the output node (the paper's
+2.5 Vin - 1.5 D Vref, with the output node's own capacitance and the Miller capacitor counted),
+so that the main OTA starts each evaluation inside its linear range. The main OTA's Miller
+capacitors are four switched pairs that ride with the MDAC2 banks and are pre-charged with them.
+The technique is that of "A novel passive charge re-distribution technique for switched
 capacitor residue circuits" (sections III and IV), ported from 1.2 V to SKY130 at 1.8 V. Its main
 figure is the residue error.
 
@@ -23,7 +26,7 @@ corner; nothing is drawn yet, and several rows are still open (see the table and
                │              │                │            |
         ┌──────▼───────┐ ┌────▼───────┐  ┌─────▼───────┐    |
         │ mdac1_bank×3 │ │ sum_bank×2 │  │ comparator×2│◄── ladder (±Vref/4 taps, 1 pF)
-        │ Cs,Cf 0.5 pF │ │ 5:3:2 Cu   │  │ StrongARM   │
+        │ Cs,Cf 0.5 pF │ │ 16:9:5 Cu  │  │ StrongARM   │
         └──┬───────▲───┘ └──┬─────▲───┘  └──────┬──────┘
          X │       │OUT   SX│     │SO           │ DH, DL
         ┌──▼───────┴──┐  ┌──▼─────┴───┐         ▼
@@ -31,13 +34,12 @@ corner; nothing is drawn yet, and several rows are still open (see the table and
         │ 2-stage FC  │  │ telescopic │   │ seq (SV,  │◄──────────────
         │ Miller, SC  │  │ SC CMFB    │   │ d_cosim)  │── D1H, D1L
         │ CMFB        │  └─────┬──────┘   └─────┬─────┘
-        └──────┬──────┘        │ SO             │ 32 enables
-          OUTP/OUTN ──────┐    │          ┌─────▼─────┐   ┌────────┐
-                          ▼    ▼          │ drv × 48  │◄──│ clkgen │◄── CLK
-                   ┌────────────────┐     └───────────┘   └────────┘
-                   │ mdac2_bank × 4 │◄── S2P/S2N (stage-2 slot)
-                   │ Cs2+Cf2 1 pF   │      bias ──► ota_main, ota_sum, VCMX, VCMS
-                   └────────────────┘
+        └──┬───▲────┬─┘        │ SO             │ 32 enables
+      MP/MN│   │    │OUTP/OUTN │          ┌─────▼─────┐   ┌────────┐
+        ┌──▼───┴────▼──────────▼─┐        │ drv × 56  │◄──│ clkgen │◄── CLK
+        │ miller_pair × 4 (Cc)   │        └───────────┘   └────────┘
+        │ mdac2_bank × 4, 1 pF   │◄── S2P/S2N (stage-2 slot)
+        └────────────────────────┘      bias ──► ota_main, ota_sum, VCMX, VCMS
 ```
 
 Slot timing (one CLK period, 50 ns): GAPE opens the sampling switches at the CLK rise, GAPL the
@@ -99,10 +101,13 @@ everything that failed is listed, with its reason, in `signoff/pending`.
 
 - `cells/` one block a file, hand-written SPICE (clkgen.spice is written by scripts/gen_clkgen.py);
   `cells/bhapre.spice` is the top, .included by the benches
-- `logic/seq.sv` the bank sequencer (synthesisable SystemVerilog, run in ngspice by d_cosim with Icarus)
+- `logic/seq.sv` the bank sequencer (synthesisable SystemVerilog, run in ngspice by d_cosim with Icarus);
+  `flow/seq/` its synthesis (yosys), sizing (OpenROAD) and timing and power (OpenSTA), run by the
+  signoff bench seq_timing (scripts/seq_timing.py) against the gap windows simulated from clkgen
 - `benches/` plain ngspice decks, one a row group; `benches/gate_monitor.inc` the gate-order monitor
 - `scripts/` Python (numpy, scipy): the benches' post scripts, the settling measurement, the case writer
 - `signoff/` the sign-off configuration, the locked limits' copy, the pending list
 - `tests/` pytest cases (tests/python), the logic bench (tests/logic), inputs (tests/cases),
   planted faults (tests/faults)
-- `docs/` datasheet, design failures, the design review table
+- `docs/` datasheet, design failures, the design review table; `doc/design_review.rst` the cases of
+  the second review of the plan

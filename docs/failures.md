@@ -165,3 +165,57 @@ still missed after three recorded attempts says so.
     by 16 mV when GAPD's edge coupled into its driver (a 14-slot residue run at ff_hot, 900.48 ns),
     and the check for gates turning on counted any rise above 20 % of VDD. Fix: a gate turns on
     when it rises through 20-80 % of VDD.
+36. **input_step, attempts 4-6 (design review R3; issue 4, case 1).** Cause, as the second review
+    of the plan worked out: ORST left Cc empty, so the output step reached the second stage
+    through Cc and only the first stage could recharge it (a 0.95 V.ns debt at Vres = 0.6 V).
+    Attempt 4: ota_main's Cc moved into four switched pairs (cells/miller_pair.spice), each
+    pre-charged with its MDAC2 bank from the SOP/SON bus (Miller-side plates on VM, a replica
+    of the first-stage output level) and connected as Cc while that bank is the load; the
+    Miller-node shorts follow ORST again: step_mv 187 mV, settle_ns 17.5 (technique, tt; 226 mV
+    before). Attempt 5: the pre-charge target counts what the load connection shares charge
+    with, a = 1 + (Cf + Co)/Cl and b = Cf/Cl in SO = a Vres - b Vin, with Cl ~ 1.25 pF (the
+    pair's Cc in it) and Co ~ 0.5 pF: sum_bank 16 : 9 : 5 (a = 1.8, b = 0.4): step_mv 139 mV,
+    settle_ns 16.2, speedup_pct 30 (technique, tt, on the project). Attempt 6: a = 2.0, b = 0.4:
+    134 mV, but the later part of the step overshoots (settle_ns 21.5; a copy of the project).
+    What is left is a spike of about 0.2 ns at the connection: Cf's plate meets an output node
+    that Co holds at zero until the load has shared its charge, and the pair's plates start from
+    the load's target, not from Vres. The row stays pending; still to try: connecting the load
+    (a gap signal that falls before GAPL) ahead of MDAC1's feedback and Cs references.
+37. **CI ran out of time (stop 3: technique and residue26 "not finished after 30 minutes", the
+    ORST fault after 60).** Cause: a residue or technique run takes 15-25 minutes of one core
+    here (about 900 timepoints a slot, three quarters of it device evaluation), and the CI
+    machine ran them about twice as slowly (a comparator sample 13.8 s there, 7.8 s here).
+    Fix: patience = 3 in signoff/bhapre.toml; the ORST fault judged on the one 26 MS/s run at
+    tt instead of four residue runs; shorter residue warm-up after ota_sum's reset preset.
+    Tried and not used: ngspice's bypass (OUT moved by up to 2.4 mV, a 15-slot residue run at
+    tt) and xtrtol 3 or 7 in place of the trtol of 1 that ngspice sets with XSPICE devices
+    (2.1 times faster, but ota_main's output common mode came out 38 mV lower and power 5 %
+    higher, a residue run at tt; a reference at reltol 1e-4 decides which is right, docs/
+    failures.md 41).
+38. **The ORST-over-the-gap fault did not fail residue_error (a patched copy, residue bench, tt:
+    err_mv 0.214 mV).** Cause: ORST shorts OUT in the gap, after the residue on OUT has been
+    read at the end of evaluation; what it corrupts is the charge MDAC2 is still sampling
+    (err_held_mv 3.5 mV, held_diff_mv 3.3). Fix: the fault is judged on residue_held, the row
+    of design review R2 that measures exactly that, at 26 MS/s (one run); the gate-order
+    monitor now prints its counts as figures with rows of their own instead of ending the run,
+    so that a fault is a failing row, not a crash.
+39. **The synthesised sequencer missed its window at every corner (issue 4, case 4: seq_timing,
+    slack -0.68 ns at tt, -2.94 ns at ss_cold).** Cause: the enables came out of two or three
+    gate levels after the counters, 2.1 ns after SEQCK at tt against 1.4 ns to the gap end.
+    Fix: logic/seq.sv registers each enable one slot ahead (one-hot rings as output bits, one
+    decision register pair), and flow/seq sizes the netlist at the slow Liberty: slack 0.61 ns
+    at tt, 0.18 ns at ss_cold; seq_tb 0 failures; power 0.048 mW at tt.
+40. **The technique bench's second reset tripped the gate-order monitor at tt (g_po2_g_ev0).**
+    Cause: RSTN going low drops every enable at once, asynchronously, so an MDAC2 plate and
+    MDAC1's feedback open together; the ordering of ending connections means nothing there.
+    Fix: the monitor checks that order only while RSTN is high (ORST overlaps everywhere).
+41. **The benches' figures moved with ngspice's time-step control.** With the sequencer's d_cosim
+    in the circuit ngspice sets trtol to 1 for the whole circuit; at the default reltol of 1e-3
+    that gave ota_main's output common mode 0.949 V and power 1.745 mW (residue bench, tt, the
+    design of sign-off run 4), while trtol 3 gave 0.913 V and 1.837 mW and trtol 7 0.908 V and
+    1.839 mW. References at reltol 1e-4 (the same bench and design, 34 and 18 minutes) gave
+    0.9128 V, 1.836 mW, err_mv 0.200, held_diff_mv 0.017 with trtol 1 and 0.9127 V, 1.836 mW,
+    0.1995, 0.019 with trtol 7: the default was the outlier. trtol 3 (err_mv 0.195,
+    held_diff_mv 0.034) is closest over all figures and takes 0.6 times as long; the residue
+    and technique benches set it (`set xtrtol=3`). Figures of sign-off runs 4-6 (README of the
+    previous issue) were made with the default.
