@@ -6,12 +6,12 @@ Bhapre startup bench: VDD ramp, RSTN release, PCEN toggled mid-sequence (design 
 * sequencer's slot 0 starts at the CLK rise at rslots * tslot. The input repeats a period of four
 * samples of the residue case (tests/cases/residue_sequence.txt: +0.18, -0.6, -0.18, +0.6 V)
 * from slot 0 on. PCEN falls so that it is registered low from slot 8 and rises so that it is
-* registered high again from slot 14: the pre-charge mode stops from slot 12 (sample 11 on),
-* ota_sum is powered down in slot 13 (the sequencer powers it down once PCEN has been low at six
-* slot boundaries; sample 12 has the load reset to VCM) and woken in slot 14, and the pre-charge
-* mode resumes four slots later (slot 18, sample 17 on). The post script (scripts/startup_post.py)
-* prints cm_main_mv, cm_sum_mv and first_ok_slot after the RSTN release and the same figures
-* (_pcen) after PCEN's return, from startup.dat.
+* registered high again from slot 14: ota_sum is powered down in slot 13 only (logic/seq.sv powers
+* it down once PCEN has been low at six slot boundaries; sample 12 has its load reset to VCM) and
+* woken in slot 14; samples count again from 17, four slots after the wake-up. The post script
+* (scripts/startup_post.py) prints cm_main_mv, cm_sum_mv and first_ok_slot after the RSTN release
+* and the same figures (_pcen) after PCEN's return, from startup.dat. One run is ~60 slots (36 of
+* them the quiet bias start-up): 19-22 minutes of one core at ss_cold and ff_hot.
 .include $ROOT/cells/bhapre.spice
 .model bhapre_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq.vvp"] delay=0.1n
 .param tslot=50n
@@ -65,8 +65,11 @@ xdut vdd 0 inp inn refp refn vcm clk rstn pcen outp outn s2p s2n d1h d1l bhapre
 set num_threads=1
 * the output common modes are judged to 1 mV: with the sequencer's d_cosim ngspice sets trtol to
 * 1, which moved ota_main's output common mode by 36 mV; trtol 3 agrees with a reference at reltol
-* 1e-4 within 0.1 mV (docs/failures.md 41), as in the residue and technique benches
+* 1e-4 within 0.1 mV (docs/failures.md 41), as in the residue and technique benches. ota_sum's
+* output common mode rests on a floating node (VC) and needs reltol 1e-4 as well: at 1e-3 it
+* moved by up to 3 mV from one period to the next (this bench at tt, 10.6 against 22.5 minutes)
 set xtrtol=3
+option reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vsp) v(vsn) v(outp) v(outn) v(d1h) v(d1l) v(xdut.sop) v(xdut.son) v(xdut.pdn)

@@ -1,23 +1,18 @@
-* ota_sum: summing OTA of the pre-charge path (drives the MDAC2 load to 2.5*Vin - 1.5*D*Vref)
+* ota_sum: summing OTA of the pre-charge path (drives the MDAC2 load to 3.2*Vin - 1.8*D*Vref, cells/sum_bank.spice)
 * NMOS-input telescopic, single stage, fully differential, switched-capacitor CMFB on the PMOS
-* load gates (output CM near VCM: it settles 5..20 mV above it over the corners, block bench).
+* load gates (output CM = VCM).
 * Convention: SOP - SON = -A*(SXP - SXN); the gate SXP steers SOP.
 * Input common mode VCMS comes from bias (replica of this input pair and tail, design review R10).
 * IBS: bias sinks 20 uA out of the diode XB1 here; every current in this cell is a ratio of it, and
 *   the IBS node (the load-gate voltage for 20 uA at the load's density) is the CMFB reference.
-* PDN = 1: the signal branches are cut at both rails (the tail's source switch XTS, the loads'
-*   supply switch XPS); the bias branches keep running (27..59 uA with the IBS diode, against
-*   149..346 uA powered, ss_cold..ff_hot), so that the large bias gates (tail 0.6 pF, cascodes
-*   1.2-1.3 pF) keep their charge: the output CM is within 0.5 mV of its settled value 3 slots
-*   after a wake-up, where gates pulled to the rails took ~400 ns to recharge from 4..10 uA
-*   (design review R5). Outputs and VC are preset as under RSTN, and 7..15 ns past PDN's fall
-*   (DLY) while the channels that form again kick the bias nodes.
-* RSTN = 0: CMFB preset: outputs to VCM, the control node VC to IBS, and the refresh caps Cs hold
-*   VCM - IBS in both phases, so every CMFB charge is at its reference (design review R5).
-* CK (high ~0.9..2.0 ns, inside the gap, the outputs equalized and unloaded): Cs across SO - VC;
-*   CKB (its non-overlapping complement, the rest of the slot): Cs to VCM / IBS.
+* PDN = 1: tail and cascode branches off, outputs pulled to VCM, CMFB preset; only the 20 uA
+*   IBS diode keeps running, so that the CMFB reference exists and wake-up needs no CMFB
+*   convergence.
+* RSTN = 0: CMFB preset (outputs to VCM, control node VC to IBS).
+* CK (high ~0.9..2.0 ns, inside the gap): CMFB refresh caps to VCM / IBS, and SXP-SXN, SOP-SON
+*   equalized; CKB (its non-overlapping complement): refresh caps across SO - VC.
 * Node names used by benches: TAIL, DNP/DNN (input-pair drains), UPP/UPN (load drains), VC,
-* VNB, VBNC, VBPC, TS (tail source), VDL (load supply), PRE, DLY.
+* VNB, VBNC, VBPC.
 .subckt ota_sum VDD VSS SXP SXN SOP SON VCM IBS PDN RSTN CK CKB
 
 * ---- signal path (per side ~105 uA) ----
@@ -26,10 +21,7 @@
 * gm of ~200 uA at tt, which leaves ~0.23 mA in all at tt); its Vds (~0.155 V) is set by the VCMS
 * replica in bias; 22 fingers of 6 um like its diode XB3 (the kit's models differ by finger width:
 * equal fingers keep the 22:1 ratio)
-XMT TAIL VNB TS VSS sky130_fd_pr__nfet_01v8 w=132 l=0.5 nf=22 ad=21.03 as=21.03 pd=149.6 ps=149.6
-* tail source switch (PDN): 160/0.15, 0.5..1.7 mV at the tail current (ss_cold..ff_hot); its 1/22
-* copy XB3S under the diode XB3 keeps the 22:1 ratio
-XTS TS PDNB VSS VSS sky130_fd_pr__nfet_01v8 w=160 l=0.15 nf=32 ad=23.2 as=23.2 pd=193.2 ps=193.2
+XMT TAIL VNB VSS VSS sky130_fd_pr__nfet_01v8 w=132 l=0.5 nf=22 ad=21.03 as=21.03 pd=149.6 ps=149.6
 * input pair: ~105 uA at 1.6 uA/um, L = 0.15: gm/Id ~ 18.5 (R10 >= 18), small Cgs keeps beta ~ 0.17;
 * 11 fingers of 6 um (the VCMS replica in bias is one such finger at ~1/11 of the current); separate
 * instances
@@ -45,80 +37,68 @@ XM5 SOP VBPC UPP VDD sky130_fd_pr__pfet_01v8 w=143 l=0.5 nf=11 ad=22.6 as=22.6 p
 XM6 SON VBPC UPN VDD sky130_fd_pr__pfet_01v8 w=143 l=0.5 nf=11 ad=22.6 as=22.6 pd=157.6 ps=157.6
 * PMOS load, split: 4.5 x the IBS diode XB1 (same density, 0.75 uA/um; 13 um fingers like it) with
 * its gate on IBS, and 1 x XB1 on the CMFB node VC. The CMFB then steers +-20 uA (ample for the
-* few-% mismatch), VC carries under 1/5 of the gate charge (so the load's channel, formed again at
-* wake-up, moves the CMFB charge 5x less) and the sense caps see a 5x smaller load on VC.
-* Sources on VDL, the switched supply
-XM7 UPP IBS VDL VDD sky130_fd_pr__pfet_01v8 w=117 l=0.5 nf=9 ad=18.6 as=18.6 pd=128.6 ps=128.6
-XM8 UPN IBS VDL VDD sky130_fd_pr__pfet_01v8 w=117 l=0.5 nf=9 ad=18.6 as=18.6 pd=128.6 ps=128.6
-XM7C UPP VC VDL VDD sky130_fd_pr__pfet_01v8 w=26 l=0.5 nf=2 ad=4.15 as=4.15 pd=29.6 ps=29.6
-XM8C UPN VC VDL VDD sky130_fd_pr__pfet_01v8 w=26 l=0.5 nf=2 ad=4.15 as=4.15 pd=29.6 ps=29.6
-* load supply switch (PDN): 400/0.15, 1.1..2.0 mV at the load current (ss_cold..ff_hot), on the
-* common source node only (differentially VDL is an AC ground: no pole in the signal path)
-XPS VDL PDN VDD VDD sky130_fd_pr__pfet_01v8 w=400 l=0.15 nf=40 ad=58 as=58 pd=480 ps=480
+* few-% mismatch), VC carries under 1/5 of the gate charge (so the switching of the loads between
+* triode in PDN and saturation moves the CMFB charge 5x less on wake-up) and the sense caps
+* see a 5x smaller load on VC
+XM7 UPP IBS VDD VDD sky130_fd_pr__pfet_01v8 w=117 l=0.5 nf=9 ad=18.6 as=18.6 pd=128.6 ps=128.6
+XM8 UPN IBS VDD VDD sky130_fd_pr__pfet_01v8 w=117 l=0.5 nf=9 ad=18.6 as=18.6 pd=128.6 ps=128.6
+XM7C UPP VC VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.5 nf=2 ad=4.15 as=4.15 pd=29.6 ps=29.6
+XM8C UPN VC VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.5 nf=2 ad=4.15 as=4.15 pd=29.6 ps=29.6
 
-* ---- bias from IBS (all of it kept running in PDN) ----
-* IBS diode: 20 uA at 0.77 uA/um (the load's density); its voltage is also the CMFB reference
+* ---- bias from IBS ----
+* IBS diode: 20 uA at 0.77 uA/um (the load's density); kept on in PDN (its voltage is the CMFB preset)
 XB1 IBS IBS VDD VDD sky130_fd_pr__pfet_01v8 w=26 l=0.5 nf=2 ad=4.15 as=4.15 pd=29.6 ps=29.6
-* tail reference: 10 uA (half of XB1) into the NMOS diode XB3
-XB2 VNB IBS VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=26.6 ps=26.6
-* NMOS diode: 1.67 uA/um like the tail (1/22 of it), on a 1/22 copy of the tail's source switch
-XB3 VNB VNB NB3 VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XB3S NB3 VDD VSS VSS sky130_fd_pr__nfet_01v8 w=7.27 l=0.15 ad=2.11 as=2.11 pd=16.1 ps=16.1
+* tail reference: 10 uA (half of XB1) into the NMOS diode XB3, cut by XB2S in PDN
+XB2 NB1 IBS VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=26.6 ps=26.6
+XB2S NB1 PDNB VNB VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* NMOS diode: 1.67 uA/um like the tail (1/22 of it)
+XB3 VNB VNB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* PDN pulls the tail gate down
+XB3P VNB PDN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * NMOS cascode bias: 4 uA into a cascode replica (one 6 um finger of XM3, at its density) whose source
 * sits 4 uA * 32 kohm = 0.13 V above TAIL, so the input pair keeps Vds ~ 0.14 V whatever VCMS and Vt are
 XB4 NB2 IBS VDD VDD sky130_fd_pr__pfet_01v8 w=5.2 l=0.5 ad=1.51 as=1.51 pd=11.98 ps=11.98
-* PDN: VBNC is left floating on the cascode gates (~1.3 pF), XB4's current cut by a PMOS pass
-* (VBNC ~ 1 V is too high for an NMOS pass: it would starve XB4's Vds) and the replica's path to
-* the floating TAIL by XB5S, so that it needs no recharge from 4 uA at wake-up
+* PDN cut: a PMOS (VBNC ~ 1 V is too high for an NMOS pass: it would starve XB4's Vds)
 XB4S NB2 PDN VBNC VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XB5 VBNC VBNC NRS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
-XB5S NRS PDNB NRC VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XB5 VBNC VBNC NRC VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
 * 32 kohm res_high_po (w = 0.35): sets the input pair's Vds
 XRN NRC TAIL VSS sky130_fd_pr__res_high_po w=0.35 l=31.4
 * PMOS cascode bias: 10 uA through 21.5 kohm from VDD (load Vds ~ 0.21 V; the cascode keeps ~0.2 V
 * at a 1.29 V output and VDD = 1.71 V) into a cascode replica (one 13 um finger of the main cascode)
 XRP VDD PRC VSS sky130_fd_pr__res_high_po w=0.35 l=20.8
 XB6 VBPC VBPC PRC VDD sky130_fd_pr__pfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=26.6 ps=26.6
-* 10 uA sink: a copy of the tail diode XB3 (same 6 um finger)
+* 10 uA sink: a copy of the tail diode XB3 (same 6 um finger); off with VNB in PDN
 XB7 VBPC VNB VSS VSS sky130_fd_pr__nfet_01v8 w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* PDN pulls the PMOS cascode gates to VDD: no path from the loads to the outputs
+XB6P VBPC PDNB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- switched-capacitor CMFB: (SOP+SON)/2 - VC held at VCM - IBS while CK is high ----
-* Cs is on the outputs only inside the gap (CK), where the outputs are equalized and carry no load:
-* the CM is sensed with no differential swing, and Cs adds nothing to the transfer's load.
+* ---- switched-capacitor CMFB: VC - (SOP+SON)/2 held at IBS - VCM ----
 * sense caps Cc = 75 fF a side (c1, with its plate load, on the output): with ~0.2 pF of load gates
 * on VC the CM sense divider is ~0.45; small, since they load the output
 XCC1 VC SOP sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
 XCC2 VC SON sky130_fd_pr__cap_mim_m3_1 w=5.97 l=5.97
-* refresh caps Cs = 200 fF a side (2.7 Cc): the CMFB charge error shrinks by Cc/(Cc+Cs) ~ 0.3 a
-* slot, so the output CM is within 0.5 mV of its settled value 3-4 slots after the preset's
-* release (with Cs = 50 fF on the outputs in CKB, disconnected in the gap's transient, the error
-* shrank by only ~0.75 a slot: docs/failures.md 33)
-XCS1 CSPB CSPA sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XCS2 CSNB CSNA sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
+* refresh caps Cs = 50 fF a side: the CMFB charge error shrinks to Cc/(Cc+Cs) = 0.6 each slot
+XCS1 CSPB CSPA sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
+XCS2 CSNB CSNA sky130_fd_pr__cap_mim_m3_1 w=4.85 l=4.85
 * wire/plate load, estimated until extracted (5 % of C on the c1 plates)
 CPCC1 SOP VSS 3.75f
 CPCC2 SON VSS 3.75f
-CPCS1 CSPA VSS 10f
-CPCS2 CSNA VSS 10f
-* CK phase: Cs across SO - VC; native NMOS (conducts over 0.5..1.3 V at ss_cold), ~1.4 kohm:
-* 4/0.5 on the output side, 5.5/0.5 on VC. The VC-side pair's channel charge, left on VC at CK's
-* fall, sets where the output CM settles: with 4/0.5 it settled 0..10 mV above VCM (a CKB dummy
-* cancelling half of it moved it 35 mV lower) and the NMOS cascodes kept only 48 mV at the 0.51 V
-* output at ff_hot; 5.5/0.5 raises it ~10 mV, to 5..20 mV above VCM (block bench, R10 >= 50 mV)
-XK1 SOP CK CSPA VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XK2 VC CK CSPB VSS sky130_fd_pr__nfet_03v3_nvt w=5.5 l=0.5 ad=1.6 as=1.6 pd=11.58 ps=11.58
-XK3 SON CK CSNA VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XK4 VC CK CSNB VSS sky130_fd_pr__nfet_03v3_nvt w=5.5 l=0.5 ad=1.6 as=1.6 pd=11.58 ps=11.58
-* CKB phase: Cs to VCM and IBS; LVT transmission gates (minimum size, ~2 kohm at ss_cold into
-* 200 fF: ~50 time constants in the ~47 ns of CKB)
-XR1N CSPA CKB VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XR1P CSPA CK VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XR2N CSNA CKB VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XR2P CSNA CK VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XR3N CSPB CKB IBS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XR3P CSPB CK IBS VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XR4N CSNB CKB IBS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XR4P CSNB CK IBS VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+CPCS1 CSPA VSS 2.5f
+CPCS2 CSNA VSS 2.5f
+* CKB phase: Cs across SO - VC; native NMOS (conducts over 0.5..1.3 V at ss_cold), ~3 kohm into 50 fF
+XK1 SOP CKB CSPA VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK2 VC CKB CSPB VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK3 SON CKB CSNA VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XK4 VC CKB CSNB VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* CK phase: Cs to VCM and IBS; LVT transmission gates (minimum size, ~2 kohm at ss_cold into 50 fF)
+XR1N CSPA CK VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XR1P CSPA CKB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XR2N CSNA CK VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XR2P CSNA CKB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XR3N CSPB CK IBS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XR3P CSPB CKB IBS VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XR4N CSNB CK IBS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XR4P CSNB CKB IBS VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * ---- equalization while CK is high (0.9..2.0 ns, inside the gap: the ending bank is off at 0.3 ns,
 * the next connects at 2.5 ns). Without it the floating input island (the gates, ~60 fF a side)
@@ -130,7 +110,7 @@ XQX SXP CK SXN VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 XQON SOP CK SON VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XQOP SOP CKB SON VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ---- preset (RSTN = 0, PDN = 1, and DLY past PDN's fall): outputs to VCM, VC to IBS ----
+* ---- preset (RSTN = 0 or PDN = 1): outputs to VCM, VC to IBS ----
 * native, ~1.5 kohm: the preset only has to hold the mismatch current of the loads
 XP1 SOP PRE VCM VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XP2 SON PRE VCM VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -138,23 +118,13 @@ XP2 SON PRE VCM VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.5
 XP3N VC PRE IBS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XP3P VC PREB IBS VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* ---- control logic: PDNB = not PDN; DLY = PDN with its fall delayed; PRE = not (RSTN and not DLY);
-* PREB = not PRE (minimum gates) ----
+* ---- control logic: PDNB = not PDN; PRE = not (RSTN and PDNB); PREB = not PRE (minimum gates) ----
 XL1P PDNB PDN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XL1N PDNB PDN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* DLY: set at once by PDN, discharged through 25 kohm (res_high_po) into 0.2 pF once PDN falls: the
-* preset holds 7..15 ns past the wake-up (ff_hot..ss_cold), while the tail's and the loads' channels
-* form again and kick VNB, IBS and VC (a pull-down starved from VNB took 23..59 ns, VNB being kicked)
-XDLP DLY PDNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XDLN DLY PDNB DLS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XRD DLS VSS VSS sky130_fd_pr__res_high_po w=0.35 l=24.5
-XCDL DLY VSS sky130_fd_pr__cap_mim_m3_1 w=9.85 l=9.85
-XDBP DLYB DLY VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XDBN DLYB DLY VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL2P PRE RSTN VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XL3P PRE DLYB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL3P PRE PDNB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XL2N PRE RSTN LNX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XL3N LNX DLYB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XL3N LNX PDNB VSS VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XL4P PREB PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XL4N PREB PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 .ends ota_sum

@@ -21,8 +21,9 @@ the OTA's feedback. It uses the banks' existing enables, so the sequencer did no
 The pair's output plates share charge with the load, so the sum bank's ratio now counts Cc in
 the load and the output node's own capacitance Co: 16 : 9 : 5 (SO = 3.2 Vin - 1.8 D Vref) in
 place of 5 : 3 : 2 (docs/failures.md 36). Technique bench at tt: step_mv 187 mV with the pairs
-and 5 : 3 : 2, 139 mV with 16 : 9 : 5 (a copy of the project); settle_ns fell from 17.5 to
-16.2 ns and speedup_pct rose to 30 %. The row input_step is still missed: what is left is a
+and 5 : 3 : 2, 138 mV with 16 : 9 : 5; settle_ns fell from 17.5 to 16.2 ns and speedup_pct rose
+to 30 % (131-148 mV over the corners in the sign-off run of commit a665ee5). The row input_step
+is still missed: what is left is a
 spike of about 0.2 ns at the connection, Cf's plate meeting an output node that Co holds at
 zero, and the pair's plates pre-charged to the load's target rather than to Vres. It stays in
 signoff/pending with its figure.
@@ -61,4 +62,9 @@ enables came out of two or three gate levels after the counters), while the deci
 0.87 ns or more to spare. Change: the command bench seq_timing (scripts/seq_timing.py) prints
 seqck_slack_ns, d_slack_ns and seq_power_mw; rows seq_seqck_slack and seq_d_slack (at least 0,
 every corner) and seq_power (at most 0.05 mW, tt); logic/seq.sv registers its enables one slot
-ahead, so that each SEQCK-timed enable comes straight from a flip-flop.
+ahead, so that each SEQCK-timed enable comes straight from a flip-flop, and flow/seq sizes the
+netlist at the slow Liberty. Sign-off run of commit a665ee5: seqck_slack_ns 0.18 (ss_cold) to
+0.61 ns (tt), d_slack_ns 1.81 ns or more, seq_power_mw 0.048 at tt; seq_tb 0 failures on the RTL
+and on the synthesised netlist. The benches keep the d_cosim delay at 0.1 ns: the synthesised
+delay (up to 1.5 ns at ss_cold) can not be d_cosim's, which loses output changes when input
+events come within its delay; that comparison stays in signoff/pending (dcosim_delay_check).

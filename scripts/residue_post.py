@@ -10,7 +10,7 @@ before MDAC2's top plate opens. MDAC2 bank s mod 4 holds it through slot s + 3.
   mem_mv_per_v slope of e(s) on the ideal residue of s - 1 (design review R2: < 0.5 mV/V)
   cm_mv        how far either OTA's output common mode at the first counted sample is from
                its value one input period (PERIOD slots) later, after the same inputs: what is
-               left of the start-up (design review R5: the bench fails above 1 mV)
+               left of the start-up (design review R5: rows residue_cm, residue26_cm, <= 1 mV)
   d_errors     decisions that differ from the ideal +-Vref/4 thresholds, outside a +-60 mV band
   crossing_missing  thresholds (of the two) next to which the counted samples within 35 mV did
                not give both neighbouring codes (issue 4, case 3: a crossing never exercised
@@ -103,7 +103,8 @@ def main():
     figure("d_errors", d_errors, "{:d}")
     figure("crossing_missing", missing, "{:d}")
     if cm_mv > CM_LIMIT_MV:
-        raise SystemExit(f"output common mode still moving by {cm_mv:.3f} mV after the warm-up (R5)")
+        print(f"# output common mode still moving by {cm_mv:.3f} mV after the warm-up (R5): "
+              "the rows residue_cm / residue26_cm fail")
 
 
 if __name__ == "__main__":

@@ -6,11 +6,13 @@ at the end of slot s + 1 (pre-charging the MDAC2 bank that is the main OTA's loa
 and its residue is on OUTP - OUTN at the end of slot s + 2, with its decision on D1H/D1L.
 The input repeats a period of PERIOD samples, so samples PERIOD apart follow the same inputs.
 
-The sequencer registers PCEN at the slot boundary; the pre-charge mode of slot s is PCEN of slot
-s - 4 (logic/seq.sv). PCEN is registered low from slot PCOFF and high again from slot PCON:
-samples up to PCOFF + 2 are pre-charged, ota_sum is woken in slot PCON (it drives the bus from
-then on: sample PCON - 1 is the first that a waking ota_sum pre-charges) and the pre-charge mode
-is back from sample PCON + 3 on.
+The sequencer registers PCEN at the slot boundary (logic/seq.sv). PCEN is registered low from slot
+PCOFF and high again from slot PCON: ota_sum stays powered until PCEN has been low at six slot
+boundaries (it is off in slot PCOFF + 5 only, where the bus is reset to VCM: sample PCOFF + 4),
+and is woken in slot PCON, from where it drives the bus again (sample PCON - 1 is the first that
+a waking ota_sum pre-charges). Samples up to PCOFF + 2 count as pre-charged before PCEN falls,
+and from PCON + 3 after it returns: four slots after the wake-up, the lead that logic/seq.sv's
+comment gives ota_sum (PCEN_LEAD).
 
 After the RSTN release (samples 0 .. PCOFF + 2):
   cm_main_mv     main OTA's output common mode at the residue instant of the first counted sample
@@ -33,8 +35,10 @@ from benchdata import at, decision, echoed, figure, read_wrdata, require_gate_mo
 
 VREF = 0.6
 PERIOD = 4               # samples of the bench's input period (benches/startup.sp)
-WARMUP = 6               # samples after the RSTN release before the first counted one
-PCEN_LEAD = 4            # the pre-charge mode of slot s is PCEN of slot s - 4 (logic/seq.sv)
+WARMUP = 8               # samples after the RSTN release before the first counted one: the
+                         # residue bench's warm-up that this bench justifies (6 left ota_sum's
+                         # output common mode 2.1 and 1.6 mV off at ss_cold and ff_hot)
+PCEN_LEAD = 4            # slots from ota_sum's wake-up to the first sample counted again
 ERR_LIMIT_MV = 1.2       # the residue_error row
 
 
@@ -58,7 +62,7 @@ def main():
     a_last = pcoff + PCEN_LEAD - 2          # last pre-charged sample before PCEN falls
     b_first = pcon - 1                      # first sample a waking ota_sum pre-charges
     b_count = pcon + PCEN_LEAD - 1          # first sample in pre-charge mode again
-    if WARMUP + PERIOD > a_last or b_count + PERIOD > n - 1 or a_last - PERIOD + 1 < 0:
+    if WARMUP > a_last or b_count + PERIOD > n - 1 or a_last - PERIOD + 1 < 0:
         raise SystemExit(f"the sequence ({n} samples, PCEN off {pcoff}, on {pcon}) is too short "
                          f"for a warm-up of {WARMUP} and a period of {PERIOD}")
     if t[-1] < t0 + (n + 2) * T - 0.2e-9:
@@ -101,9 +105,9 @@ def main():
     figure("cm_sum_pcen_mv", 1e3 * (cm_sum[k0] - cm_sum[settled(k0)]))
     figure("first_ok_pcen_slot", first_ok(e0[b_first:] * 1e3, b_first) - pcon, "{:d}")
     figure("err_pcen_mv", np.max(np.abs(e0[k0:])) * 1e3)
-    # ota_sum must have been off for the reset-mode sample, and on for the others
-    if not (pdn[pcoff + PCEN_LEAD] > half and pdn[:pcoff + PCEN_LEAD].max() < half
-            and pdn[pcon:].max() < half):
+    # ota_sum must have been off for the transfer of sample PCOFF + 4 only (slot PCOFF + 5)
+    off = pcoff + 4
+    if not (pdn[off] > half and pdn[:off].max() < half and pdn[off + 1:].max() < half):
         raise SystemExit("ota_sum's power-down did not follow PCEN as logic/seq.sv describes")
 
 

@@ -50,41 +50,49 @@ gap. docs/datasheet.md has the ports, timing and changes from the original desig
 
 ## Results
 
-From the fourth sign-off run of this issue: `make test` (`.ci/run`) on a clean clone of the
-commit "Gate monitor: a gate turns on when it rises through 20-80 %", schematic netlists with
-estimated wire loads; nothing is drawn or extracted yet. Its verdict was SIGNOFF FAIL only for the
-ORST fault, which then got its pending row; the fifth run (`.ci/run` with an empty HOME on a
-clean clone of the commit that added it) gave the same figures and ended SIGNOFF OPEN, exit 0.
-"open" rows are in `signoff/pending` with their reason.
+Schematic netlists with estimated wire loads; nothing is drawn or extracted yet. Two sources,
+because the last sign-off run was made one change before the final commit:
+- **run A**: the whole sign-off, `.ci/run` with an empty HOME on a clean clone of commit a665ee5
+  (8 cores, 45 minutes: spec 1862 s, faults 809 s). It carried a reworked ota_sum that was then
+  reverted (docs/failures.md 42) and a 20-slot residue warm-up, after which its residue post
+  script ended at ss_hot and at 26 MS/s on the output-CM check; verdict SIGNOFF FAIL.
+- **runs B**: `signoff sim signoff/bhapre.toml BENCH --corner C` on the working tree of the final
+  commit (ota_sum as before, 28-slot warm-up): residue at each corner, residue26 at tt and the
+  ota_sum block bench; the technique bench at tt (138.4 mV, 16.20 ns, 29.7 %) on the same cells.
+Rows that do not depend on ota_sum or on the warm-up (comparator, loop, switch, seq_timing) are
+from run A. "open" rows are in `signoff/pending` with their reason.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | state |
 |---|---|---|---|---|---|---|
-| residue_error (residue.err_mv) | <= 1.2 mV | 0.196 | 0.158 | 0.205 | 0.377 | met (schematic) |
-| residue_error_26m (stretch) | <= 1.2 mV | 0.204 | | | | met |
-| input_step (technique.step_mv) | <= 80 mV | 226 | not measured (note) | 247 | 207 | open |
-| settle_time (technique.settle_ns) | reported | 19.0 | | 19.3 | 16.3 | |
-| reset_input_step (mV) | reported | 238 | | 255 | 226 | |
-| reset_settle_time (ns) | reported | 22.3 | | 27.9 | 17.7 | |
-| settle_speedup (stretch) | >= 20 % | 14.7 | | | | missed |
-| comparator_high_3sigma | 3 sigma <= 60 mV, 50 samples | -30.2 / +20.5 (mean -/+ 3 sigma) | | | | met (samples at tt) |
-| comparator_low_3sigma | 3 sigma <= 60 mV, 50 samples | -28.1 / +32.0 | | | | met (samples at tt) |
-| ota_offset (stretch) | reported, 50 samples | -24.4 / +25.3 mV | | | | |
-| phase_margin (loop.pm_deg) | >= 55 deg | 67.5 | 71.9 | 68.6 | 64.3 | met |
-| power (residue.power_mw) | <= 3 mW | 1.745 | (1.19) | (1.61) | (2.66) | met |
+| residue_error (residue.err_mv) | <= 1.2 mV | 0.207 | 0.134 | 0.196 | 0.525 | met (runs B) |
+| residue_error_26m (stretch) | <= 1.2 mV | 0.180 | | | | met (run B) |
+| input_step (technique.step_mv) | <= 80 mV | 138.8 | 130.9 | 147.6 | 137.0 | open (run A) |
+| settle_time (technique.settle_ns) | reported | 16.2 | 19.0 | 20.7 | 18.6 | run A |
+| reset_input_step (mV) | reported | 232.6 | 239.8 | 234.2 | 225.1 | run A |
+| reset_settle_time (ns) | reported | 23.0 | 27.4 | 28.7 | 19.1 | run A |
+| settle_speedup (stretch) | >= 20 % | 29.6 | | | | met (run A) |
+| comparator_high_3sigma | 3 sigma <= 60 mV, 50 samples | -30.2 / +20.5 (mean -/+ 3 sigma) | | | | met (run A, samples at tt) |
+| comparator_low_3sigma | 3 sigma <= 60 mV, 50 samples | -28.1 / +32.0 | | | | met (run A) |
+| ota_offset (stretch) | reported, 50 samples | -24.4 / +25.3 mV | | | | run A |
+| phase_margin (loop.pm_deg) | >= 55 deg | 66.2 | 70.9 | 68.0 | 63.0 | met (run A) |
+| power (residue.power_mw) | <= 3 mW | 1.791 | (1.23) | (1.65) | (2.73) | met (runs B) |
 | model_match, model_sndr | 0.4 mV, 57 dB | | | | | open: the model comes later |
 
-Note: at ss_cold the technique bench stops on its gate-order monitor: MDAC2's PO gate is still
-partly on when MDAC1's feedback opens (docs/failures.md 34).
+The project's own rows: seq_logic 0 failures of 51,203 checks; seq_seqck_slack 0.18 (ss_cold)
+to 0.61 ns (tt), seq_seqck_early >= 0.60 ns, seq_d_slack >= 1.81 ns, seq_power 0.048 mW at tt
+(<= 0.05); switch_ron 136.9 ohm at ss_cold (<= 150); switch_leak <= 0.008 nA (<= 1);
+comparator_kick <= 1.56 mV (<= 3); technique_gate_overlap and _order 0 at every corner (run A).
+Runs B: residue_held 0.022-0.079 mV (<= 0.1), residue26_held 0.061; residue_memory -0.355 to
++0.033 mV/V (within +-0.5); residue_cm 0.04-0.29 mV at ss_cold, ss_hot and ff_hot but 2.69 mV
+at tt (<= 1: open, docs/failures.md 43), residue26_cm 0.085; residue gate rows 0 and
+residue_crossings 0 at every corner; ota_sum_saturation 42.4 mV at ss_hot
+(>= 50: open) and ota_sum_settling 3.14 % at ss_cold (<= 3: open), met at the other corners.
 
-The project's own rows (design review), same run: seq_logic 0 failures of 51,203 checks;
-switch_ron 136.9 ohm at ss_cold (<= 150); switch_leak <= 0.008 nA (<= 1); residue_held
-0.024-0.080 mV (<= 0.1); residue_memory 0.048-0.139 mV/V (within +-0.5); comparator_kick
-<= 1.56 mV (<= 3); ota_sum_saturation >= 54.5 mV (>= 50); ota_sum_settling <= 2.06 % (<= 3).
-
-Bench times of that run (8 cores; sum of its runs and the longest run, in seconds): residue
-1374 / 373, technique 1151 / 311, residue26 331, comparator 54 runs 326 / 7.5, offset 50 runs
-42, ota_sum 28, loop 3, switch 1; planted faults: ORST 1172 / 303, comparator faults 281 and 291,
-loop 2. The whole run took about 19 minutes (spec 534 s, faults 590 s).
+Bench times of run A (sum of its runs and the longest run, in seconds): residue 5019 / 1275,
+technique 4245 / 1213, residue26 1174, comparator 54 runs 545 / 13.5, offset 50 runs 59,
+ota_sum 58, loop 3, switch 1 (seq_timing, a command bench, about 45 s a corner in helper runs); planted faults: ORST 808,
+comparator faults 407 and 429, loop 2. One residue or technique run takes 15-25 minutes of a
+core on this machine (docs/failures.md 37).
 
 ## Commands
 

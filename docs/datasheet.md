@@ -21,8 +21,10 @@ made it; the table of rows with their state is in the README.
 
 Latency: sample n is taken at the CLK rise that ends slot n; its residue is on OUTP/OUTN at the
 end of slot n + 2, with its decision on D1H/D1L through slot n + 2, and MDAC2 bank n mod 4
-holds it through slot n + 3. After RSTN rises, the first 6 slots are warm-up (the residue bench
-counts from the seventh).
+holds it through slot n + 3. After RSTN rises, the residue bench counts from slot 28: ota_sum's
+output common mode needs about 18 slots after reset at ss_cold, more with the 16 : 9 : 5 sum bank (docs/failures.md 33, 42); the
+residues themselves are right from the first slots (first_ok_slot 0 in the startup bench's helper
+runs at ff_hot and ss_cold).
 
 ## Timing inside a slot (clkgen, from the CLK rise)
 
@@ -33,7 +35,7 @@ counts from the seventh).
 | GAPM | delay-line tap D10 .. 2.95 | the main OTA's feedback (MDAC1 X and Cf), after MDAC2's bottom plates |
 | GAPD | 0.52 .. 3.87 | sum_bank's decision-dependent Cref switches (break-before-make) |
 | STB | 0.81 rise | comparator strobe |
-| ORST | GAPM's output + 6 stages .. ~2.3 | equalizes the main OTA's outputs, Miller nodes and inputs |
+| ORST | GAPM's output + 6 stages .. ~2.3 | equalizes the main OTA's outputs, first-stage outputs and inputs (its Miller pairs are open then) |
 | SEQCK | delay-line tap D12, rise | sequencer clock, after GAPM |
 | CK / CKB | 1.29 .. 2.14 / low 0.95 .. 2.46 | SC CMFB refresh |
 
@@ -57,22 +59,26 @@ Cs = Cf = 0.75 pF, a 2.375 pF load, Cc = 0.5 pF, a two-stage folded-cascode Mill
 | rate | 100 MHz (133 MHz with the technique) | 20 MS/s (26 MS/s stretch row) | SKY130's slower devices and a 10-bit stage with 0.5 pF banks in a 1.8 V budget of 3 mW |
 | Cs, Cf | 0.75 pF | 0.5 pF a side (cap_mim_m3_1) | kT/C of 91 uV at the input is enough for 57 dB at 10 bits with the noise budget of the plan |
 | MDAC2 load | 2.375 pF | Cs2 + Cf2 = 1 pF a side | the next stage's banks at the same scale |
-| pre-charge target | the residue estimate | 2.5 Vin - 1.5 D Vref (sum_bank 5:3:2) | the reference's eq. 3-4 for CL = 2 Cf: pre-charging to the residue itself leaves 80-90 mV at the code crossings because Cf's plate still holds Vin (design review R1) |
-| main OTA | two-stage folded cascode, Cc 0.5 pF | PMOS-input (LVT) folded cascode + class-A NMOS second stage, RC Miller, Cc 0.16 pF, SC CMFB, first-stage CM loop | PMOS input at VCMX ~ 0.5 V so that the X switches are plain NMOS (design review R4); Cc small because the Miller nodes are held through the load connection (R3) and Cc then counts in the output capacitance |
+| pre-charge target | the residue estimate | 3.2 Vin - 1.8 D Vref (sum_bank 16:9:5) | the reference's eq. 3-4 with what the load shares its charge with counted: a = 1 + (Cf + Co)/Cl, b = Cf/Cl in SO = a Vres - b Vin; 2.5 Vin - 1.5 D Vref is the case Co = 0, Cl = 2 Cf; pre-charging to the residue itself leaves 80-90 mV at the code crossings because Cf's plate still holds Vin (design review R1; docs/failures.md 36) |
+| main OTA | two-stage folded cascode, Cc 0.5 pF | PMOS-input (LVT) folded cascode + class-A NMOS second stage, RC Miller with Cc = 0.16 pF in four switched pairs (cells/miller_pair.spice), SC CMFB, first-stage CM loop | PMOS input at VCMX ~ 0.5 V so that the X switches are plain NMOS (design review R4); each Miller pair is pre-charged with its MDAC2 bank and connected as Cc while that bank is the load, so Cc does not start empty (R3; issue 4, case 1) |
 | summing OTA | telescopic | NMOS-input telescopic, SC CMFB, input CM from a replica (VCMS) | headroom at 1.71 V and ff_hot (design review R10) |
 | switches | transmission gates | native NMOS (nfet_03v3_nvt) on mid-rail nodes, standard NMOS at VCMX | a standard-Vt gate does not conduct at mid-rail at ss_cold (design review R4) |
 | comparators | Verilog-A | StrongARM with a threshold pair, on transistors | the over-range budget is shown on transistors |
-| sequencing | - | SystemVerilog sequencer in ngspice (d_cosim, Icarus), 32 enables | the banks' rotations, decisions and PCEN handling in one synthesisable block |
+| sequencing | - | SystemVerilog sequencer in ngspice (d_cosim, Icarus), 32 enables, each registered one slot ahead; synthesised to sky130_fd_sc_hd and timed at every corner (flow/seq) | the banks' rotations, decisions and PCEN handling in one synthesisable block whose enables settle inside the gap (issue 4, case 4) |
 
 ## Power
 
-Total VDD power over the residue bench's counted samples at 20 MS/s (sign-off run 4 of this
-issue, schematic): 1.745 mW at tt (the row's limit is 3 mW), 1.19 mW at ss_cold, 1.61 mW at
-ss_hot, 2.66 mW at ff_hot. Its split among the blocks was not measured in the IP; the block
-benches gave about 1.03 mW for ota_main and 0.41 mW for ota_sum at tt (helper runs).
+Total VDD power over the residue bench's counted samples at 20 MS/s (`signoff sim` of the residue
+bench on the final commit's working tree, one run a corner, schematic): 1.791 mW at tt (the row's
+limit is 3 mW), 1.23 mW at ss_cold, 1.65 mW at ss_hot, 2.73 mW at ff_hot. Its split among the
+blocks was not measured in the IP; the block benches gave about 1.03 mW for ota_main and 0.41 mW
+for ota_sum at tt (helper runs of the previous issue).
 
-The sequencer runs as ideal logic in the benches (d_cosim); its standard-cell power from a flow is
-not added yet (a later issue).
+The sequencer runs as ideal logic in the benches (d_cosim). Synthesised (84 cells of
+sky130_fd_sc_hd, sized by OpenROAD), its power is 0.048 mW at tt (bench seq_timing: OpenSTA
+report_power with the activity of the gate-level seq_tb run at 20 MS/s), not included in the
+residue bench's power figure; its SEQCK-to-enable delay leaves 0.61 ns (tt) to 0.18 ns (ss_cold)
+before the gaps end (the same bench, helper runs and the final sign-off run).
 
 ## Plots
 

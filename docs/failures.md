@@ -219,3 +219,25 @@ still missed after three recorded attempts says so.
     held_diff_mv 0.034) is closest over all figures and takes 0.6 times as long; the residue
     and technique benches set it (`set xtrtol=3`). Figures of sign-off runs 4-6 (README of the
     previous issue) were made with the default.
+42. **ota_sum with the 16 : 9 : 5 sum bank: R10 missed, and its output CM still moving after the
+    warm-up (sign-off run of commit a665ee5, `.ci/run` on a clean clone: ota_sum_saturation
+    39.3 mV at ss_hot against 50; residue cm_mv 1.71 mV at ss_hot and residue26 cm_mv 1.64 mV at
+    tt against 1 mV, after 20 warm-up slots).** Cause: the larger sum bank (750 fF a side on
+    ota_sum's top node against 500, feedback factor 0.17 against 0.20) costs the tail headroom
+    at the +-0.78 V extremes and settling at ss_cold (old cell: 42.4 mV at ss_hot, err40_pct
+    3.14 % at ss_cold; block bench, working tree); that commit also carried a first cut of a
+    reworked ota_sum (rail power-down switches, CMFB sensing inside the gap; it settles its CM
+    within 1 mV after 8 warm-up slots in the startup bench at ss_cold and ff_hot, helper runs),
+    with the same R10 misses. Fix for now: the cell is back to the committed design, the
+    residue warm-up is 28 slots, the CM check is a row (residue_cm, residue26_cm) instead of
+    ending the post script, and the R10 rows are pending; still to do: ota_sum's tail and
+    current for the 16 : 9 : 5 bank, then the reworked preset (commit a665ee5's cell) and a
+    warm-up of 8.
+43. **residue_cm 2.69 mV at tt with a 28-slot warm-up (residue bench, working tree of the final
+    commit; 0.04 mV with 20).** Probable cause, not yet checked by a run: the check compares the output common modes of the first
+    counted sample and of the one an input period (16 slots) later; 16 is not a multiple of the
+    MDAC1 banks' rotation of 3, so the two samples are evaluated by different banks, and the
+    main OTA's output CM at the residue instant moves with the input (0.927-0.980 V
+    over the samples at tt). Not fixed: the input period should be a multiple of 12 (the
+    rotations of 3, 4 and 2), or the check should compare samples of the same bank; the row is
+    pending.
