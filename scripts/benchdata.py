@@ -55,6 +55,20 @@ def decision(dh, dl, half):
     return np.where(np.asarray(dh) > half, 1, np.where(np.asarray(dl) < half, -1, 0))
 
 
+def samples(w, t0, T, n, vref=0.6):
+    """Per sample s of 0..n-1, with slot 0 from t0 and slots of T: the differential input held
+    at the end of slot s, the residue instant (end of slot s + 2), the residue on OUTP - OUTN
+    then, the circuit's decision D (from D1H/D1L then) and the ideal residue 2 Vin - D Vref."""
+    t = w["time"]
+    s = np.arange(n)
+    vin = at(t, w["v(vsp)"] - w["v(vsn)"], t0 + (s + 1) * T - 1e-9)
+    tr = t0 + (s + 3) * T - 0.1e-9
+    vres = at(t, w["v(outp)"] - w["v(outn)"], tr)
+    half = 0.5 * max(w["v(d1h)"].max(), w["v(d1l)"].max(), 1.0)
+    d = decision(at(t, w["v(d1h)"], tr), at(t, w["v(d1l)"], tr), half)
+    return vin, tr, vres, d, 2 * vin - d * vref
+
+
 def figure(name, value, fmt="{:.4f}"):
     if not np.isfinite(value):
         raise SystemExit(f"{name}: not finite")

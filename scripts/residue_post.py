@@ -18,7 +18,7 @@ before MDAC2's top plate opens. MDAC2 bank s mod 4 holds it through slot s + 3.
 """
 import numpy as np
 
-from benchdata import at, decision, echoed, figure, read_wrdata, require_gate_monitor, run_dir
+from benchdata import at, echoed, figure, read_wrdata, require_gate_monitor, run_dir, samples
 from make_cases import PERIOD as INPUT_PERIOD
 from make_cases import RESET_SLOTS
 from make_cases import RESIDUE_WARMUP as WARMUP
@@ -38,14 +38,7 @@ def main():
     t = w["time"]
     t0 = RESET_SLOTS * T
     s = np.arange(n)
-    vin = at(t, w["v(vsp)"] - w["v(vsn)"], t0 + (s + 1) * T - 1e-9)
-    tr = t0 + (s + 3) * T - 0.1e-9
-    vres = at(t, w["v(outp)"] - w["v(outn)"], tr)
-    hi = at(t, w["v(d1h)"], tr)
-    lo = at(t, w["v(d1l)"], tr)
-    half = 0.5 * max(w["v(d1h)"].max(), w["v(d1l)"].max(), 1.0)
-    d = decision(hi, lo, half)
-    ideal = 2 * vin - d * VREF
+    vin, tr, vres, d, ideal = samples(w, t0, T, n, VREF)
     e = vres - ideal
     c = s >= WARMUP
     if c.sum() < 24:

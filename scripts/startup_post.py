@@ -31,7 +31,7 @@ PCOFF + 2). Run: python3 scripts/startup_post.py [RUN_FOLDER] (default $SIGNOFF_
 """
 import numpy as np
 
-from benchdata import at, decision, echoed, figure, read_wrdata, require_gate_monitor, run_dir
+from benchdata import at, echoed, figure, read_wrdata, require_gate_monitor, run_dir, samples
 
 VREF = 0.6
 PERIOD = 4               # samples of the bench's input period (benches/startup.sp)
@@ -69,14 +69,9 @@ def main():
         raise SystemExit(f"the transient ends at {t[-1]*1e9:.1f} ns, before the last residue")
 
     s = np.arange(n)
-    vin = at(t, w["v(vsp)"] - w["v(vsn)"], t0 + (s + 1) * T - 1e-9)
-    tr = t0 + (s + 3) * T - 0.1e-9
-    vres = at(t, w["v(outp)"] - w["v(outn)"], tr)
-    hi = at(t, w["v(d1h)"], tr)
-    lo = at(t, w["v(d1l)"], tr)
+    vin, tr, vres, d, ideal = samples(w, t0, T, n, VREF)
     half = 0.5 * max(w["v(d1h)"].max(), w["v(d1l)"].max(), 1.0)
-    d = decision(hi, lo, half)
-    e = vres - (2 * vin - d * VREF)
+    e = vres - ideal
     settled = slice(a_last - PERIOD + 1, a_last + 1)
     e0 = e - e[settled].mean()
     cm_main = at(t, 0.5 * (w["v(outp)"] + w["v(outn)"]), tr)

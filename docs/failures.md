@@ -179,7 +179,8 @@ still missed after three recorded attempts says so.
     134 mV, but the later part of the step overshoots (settle_ns 21.5; a copy of the project).
     What is left is a spike of about 0.2 ns at the connection: Cf's plate meets an output node
     that Co holds at zero until the load has shared its charge, and the pair's plates start from
-    the load's target, not from Vres. The row stays pending; still to try: connecting the load
+    the load's target, not from Vres. The limit is still missed after six recorded attempts
+    (32 and this note): the row stays pending with its best figure; still to try: connecting the load
     (a gap signal that falls before GAPL) ahead of MDAC1's feedback and Cs references.
 37. **CI ran out of time (stop 3: technique and residue26 "not finished after 30 minutes", the
     ORST fault after 60).** Cause: a residue or technique run takes 15-25 minutes of one core
