@@ -14,12 +14,10 @@ falling through VDD/2) and ends at the end of the slot.
 import numpy as np
 
 from benchdata import at, decision, echoed, figure, read_wrdata, require_gate_monitor, run_dir
+from make_cases import RESET_SLOTS, TAIL_SLOTS, WARMUP
 from settling import peak_abs, settling_time
 
 VREF = 0.6
-RESET_SLOTS = 3
-WARMUP = 6
-TAIL_SLOTS = 3
 TOL = 1.2e-3
 K_IN, K_REF = 3.2, 1.8     # sum_bank: Cin : Cref : Csum = 16 : 9 : 5
 
