@@ -8,7 +8,7 @@ PYTHON   ?= python3
 SIGNOFF  ?= signoff
 CONFIG   := signoff/bhapre.toml
 
-.PHONY: all residue logic cases test pytest signoff pending times clean
+.PHONY: all residue logic cases test pytest signoff pending times crossings layout clean
 
 all: residue
 
@@ -33,12 +33,34 @@ logic: build/seq_tb.vvp
 pytest:
 	$(PYTHON) -m pytest -q tests/python
 
-signoff: build/seq.vvp build/seq_tb.vvp
-	$(SIGNOFF) run $(CONFIG)
+signoff: build/seq.vvp build/seq_tb.vvp build/layout/mdac1_core.gds
+	@status=0; \
+	$(SIGNOFF) run signoff/mdac1_core.toml || status=1; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	exit $$status
 
 pending:
 	@echo "--- signoff/pending"
 	@cat signoff/pending
+
+# each block's shortest bench at the crossings of benches/crossings.toml (outside CI, about
+# 15 minutes on 8 cores); the table goes to build/crossings/spec/table.md
+CROSSINGS := ss_cold_lowrc,ff_hot_lowvdd,ff_hot_highrc,ff_cold
+crossings: build/seq.vvp
+	$(SIGNOFF) sim benches/crossings.toml switch comparator offset loop loop_sum ota_sum noise startup \
+	  --corner $(CROSSINGS) --samples 0 --out build/crossings
+
+# the MDAC1 core's GDS from its Magic script (about 5 s): build/layout/mdac1_core.gds, which
+# signoff/mdac1_core.toml checks and the residue benches simulate extracted
+# Magic exits 0 on a script error, so the old GDS goes first and a missing one stops make.
+layout: build/layout/mdac1_core.gds
+
+build/layout/mdac1_core.gds: layout/mdac1_core.tcl
+	@mkdir -p build/layout
+	@rm -f build/layout/mdac1_core.gds
+	magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc \
+	  layout/mdac1_core.tcl < /dev/null > build/layout/magic.log 2>&1
+	@test -s build/layout/mdac1_core.gds
 
 times:
 	@$(PYTHON) scripts/bench_times.py build/signoff/bhapre

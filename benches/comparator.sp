@@ -15,7 +15,7 @@ comparator: sub-ADC thresholds of Bhapre by bisection (ladder and both comparato
 * complementary (a dead or stuck comparator fails, design review R7), that the
 * two bracket ends decided 0 and 1 (so the threshold crosses inside the bracket),
 * and that the input the integrator applied is the one the bisection asked for;
-* any failure prints no figure and exits with status 1.
+* any failure prints cmp_ok = 0 and no threshold figure.
 *
 * Runs (one sample keeps its mismatch across them), 10 strobes each:
 *   hi  : high threshold, bracket +150 mV +/- 250 mV, low end first  -> hi_err_mv
@@ -147,7 +147,7 @@ while runi < nrun
     meas tran van find v(inn0) at=$&tc
     let vapp = vap - van
     if abs(vq - vqb) lt 0.5*vdd_v
-      echo "error: run $&runi slot $&j: Q and QB not complementary ($&vq, $&vqb)"
+      echo "comparator bench: run $&runi slot $&j: Q and QB not complementary ($&vq, $&vqb)"
       let bad = 1
     end
     let b[j] = vq gt vqb
@@ -162,7 +162,7 @@ while runi < nrun
       let est = est + (1 - 2*b[j])*x_span/(2^(j-1))
     end
     if abs(vapp - want) gt 1e-4
-      echo "error: run $&runi slot $&j: applied input $&vapp, bisection asked $&want"
+      echo "comparator bench: run $&runi slot $&j: applied input $&vapp, bisection asked $&want"
       let bad = 1
     end
     let j = j + 1
@@ -171,12 +171,12 @@ while runi < nrun
   let b1 = b[1]
   if x_ord gt 0
     if (b[0] ne 0) or (b[1] ne 1)
-      echo "error: run $&runi: no crossing inside the bracket (decisions $&b0, $&b1 at its ends)"
+      echo "comparator bench: run $&runi: no crossing inside the bracket (decisions $&b0, $&b1 at its ends)"
       let bad = 1
     end
   else
     if (b[0] ne 1) or (b[1] ne 0)
-      echo "error: run $&runi: no crossing inside the bracket (decisions $&b0, $&b1 at its ends)"
+      echo "comparator bench: run $&runi: no crossing inside the bracket (decisions $&b0, $&b1 at its ends)"
       let bad = 1
     end
   end
@@ -185,9 +185,11 @@ while runi < nrun
   let runi = runi + 1
 end
 if bad ne 0
-  echo "error: comparator bench failed; no figures"
-  quit 1
+  echo "comparator bench: a decision failed, no threshold figures"
+  echo "cmp_ok = 0"
+  quit 0
 end
+echo "cmp_ok = 1"
 let hi_err_mv = 1000*(res[0] - 0.15)
 let lo_err_mv = 1000*(res[1] + 0.15)
 let hi_hyst_mv = 1000*(res[3] - res[2])

@@ -12,7 +12,8 @@ let vdd_v = vecmax(v(vdd))
 * A gate is 'on' above 20 % of VDD and 'off' below it; a late gate is 'moving' between 20 and 80 %.
 * ov_orst: ORST on while any switch gate is on. ov_order: inside the gap, a late (GAPL) gate of
 * an ending connection moving, and below the early (GAPE) gate of the same bank, which is still on;
-* or an MDAC1 feedback gate (GAPM) moving below an MDAC2 bottom-plate gate (GAPL) that is still on;
+* or an MDAC1 feedback or reference gate (GAPM) moving below an MDAC2 bottom-plate gate (GAPL)
+* that is still on;
 * or two reference switches of one bank on at once.
 let th = 0.2 * vdd_v
 let half_v = 0.5 * vdd_v
@@ -158,6 +159,16 @@ let ov_order = ov_order + ov_t
 if ov_t > 0
   let ov_when = vecmax(((v(xdut.g_po3) gt th) * (v(xdut.g_ev2) gt th) * (v(xdut.g_ev2) lt tl) * (v(xdut.g_ev2) lt v(xdut.g_po3)) * gwin) * time)
   echo "gate monitor: order g_po3_g_ev2 (last at $&ov_when s)"
+end
+* MDAC1's reference switches (GAPM) open after MDAC2's bottom plates as well
+foreach r g_ep0 g_em0 g_ez0 g_ep1 g_em1 g_ez1 g_ep2 g_em2 g_ez2
+  foreach q g_po0 g_po1 g_po2 g_po3
+    let ov_t = vecmax((v(xdut.$q) gt th) * (v(xdut.$r) gt th) * (v(xdut.$r) lt tl) * (v(xdut.$r) lt v(xdut.$q)) * gwin)
+    let ov_order = ov_order + ov_t
+    if ov_t > 0
+      echo "gate monitor: order $q $r"
+    end
+  end
 end
 * at most one reference switch of a bank on at a time (break-before-make, design review R6)
 let ov_refs = 0

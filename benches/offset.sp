@@ -1,80 +1,76 @@
-offset: ota_main offset at the MDAC1 output, a bank sampling zero input then evaluating
-* Two banks (a side: Cs = Cf = 0.5 pF cap_mim_m3_1, c0 = top plate on X, 50 fF at X, 5 % plate
-* load) sample VIN = VCM with X on VCMX = 0.5 V in slot 0, while RSTN is low (until 48 ns: CMFB
-* preset, OTA equalized). Bank A evaluates in slot 1 (a warm-up slot: the output CM converges
-* by one more CMFB refresh), bank B in slot 2 with D = 0 (Cs plates to VCM), Cf to OUT and a
-* load Cs2 + Cf2 = 1 pF pre-charged to 0 V differential (top plates on VCM). Switches are 150 ohm
-* voltage-controlled switches. With zero input the differential output at the end of bank B's
-* evaluation is the OTA's offset referred to the MDAC1 output: ota_out_mv = OUTP - OUTN in mV
-* (signed). Slot 50 ns: ORST 0.8..2.0 ns, CK 0.9..2.0 ns, CKB low 0.8..2.1 ns; gap ends at 2.5 ns.
-* 150 ns of transient; run with --samples for the kit's mismatch models.
+offset: ota_main offset at the MDAC1 output, one bank sampling zero input then evaluating
+* The MDAC1 core (cells/mdac1_core.spice) fed by the bias cell, its gates from drv cells, loaded
+* by two mdac2_bank cells; the input is VCM through 50 ohm a side. Banks 0 and 1 sample in
+* slot 0 while RSTN is low (CMFB preset, OTA equalized). Bank 0 evaluates in slot 1 into MDAC2
+* bank A with Miller pair 0 (a warm-up slot for the CMFB), bank 1 in slot 2 into bank B with
+* pair 1, both with D = 0. Each load and pair is pre-charged from the SOP/SON bus held at VCM, as
+* in the reset variant. ota_out_mv = OUTP - OUTN at the end of slot 2, signed. Run with
+* --samples for the kit's mismatch models.
 
 Vdd vdd 0 {vdd}
 Vcm vcm 0 0.9
-Vcmx vcmx 0 0.5
-* bias: the bias cell sinks 20 uA out of IBM
-Iibm ibm 0 20u
+Vrefp refp 0 1.2
+Vrefn refn 0 0.6
+Rinp vcm inp 50
+Rinn vcm inn 50
+Vrstn rstn 0 pwl(0 0 48n 0 48.1n {vdd})
+xbias vdd 0 rstn ibm ibs vcmx vcms bias
+* ota_sum's bias pin, drawn to VDD as by the summing OTA's diode
+Rbs vdd ibs 20k
+
+* CLOCK GAPS AND CMFB PHASES
+Vgape gape 0 pulse(0 {vdd} 0 0.1n 0.1n 2.4n 50n)
+Vgapl gapl 0 pulse(0 {vdd} 0.3n 0.1n 0.1n 2.1n 50n)
+Vgapm gapm 0 pulse(0 {vdd} 0.6n 0.1n 0.1n 2.1n 50n)
 Vorst orst 0 pulse(0 {vdd} 0.8n 0.1n 0.1n 1.1n 50n)
 Vck ck 0 pulse(0 {vdd} 0.9n 0.1n 0.1n 1.0n 50n)
 Vckb ckb 0 pulse({vdd} 0 0.8n 0.1n 0.1n 1.2n 50n)
-Vrstn rstn 0 pwl(0 0 48n 0 48.1n {vdd})
 
-XDUT vdd 0 xp xn outp outn mp mn vm vcm ibm orst rstn ck ckb ota_main
-* the Miller pair in its connected state (PO on, PS off; its pre-charge bus on VCM)
-XMIL mp mn outp outn vcm vcm vm vdd 0 vdd 0 0 miller_pair
-* the OTA inputs are open in slot 0; 10 GOhm only defines their start
-RXP xp vcmx 10g
-RXN xn vcmx 10g
+* SEQUENCER ENABLES, changing 1 ns into a slot
+.param tse=1n
+Vens0 ens0 0 pwl(0 {vdd} {50n+tse} {vdd} {50.1n+tse} 0)
+Vens12 ens12 0 pwl(0 {vdd} {100n+tse} {vdd} {100.1n+tse} 0)
+Venev1 enev1 0 pwl(0 0 {50n+tse} 0 {50.1n+tse} {vdd} {100n+tse} {vdd} {100.1n+tse} 0)
+Venev2 enev2 0 pwl(0 0 {100n+tse} 0 {100.1n+tse} {vdd})
+Venon enon 0 {vdd}
+Venoff enoff 0 0
 
-* switch controls, 1 V = on: both banks sample until 50 ns (X) / 50.3 ns (plates); bank A
-* evaluates 52.5..100 ns, bank B 102.5..150 ns; each load is pre-charged (bottom plates to VCM)
-* before its evaluation, its top plates on VCM throughout
-.model swm sw vt=0.5 vh=0.01 ron=150 roff=1e12
-Vgsx gsx 0 pwl(0 1 50n 1 50.1n 0)
-Vgsp gsp 0 pwl(0 1 50.3n 1 50.4n 0)
-Vgea gea 0 pwl(0 0 52.5n 0 52.6n 1 100n 1 100.1n 0)
-Vgeb geb 0 pwl(0 0 102.5n 0 102.6n 1)
-Vgpa gpa 0 pwl(0 1 50.3n 1 50.4n 0)
-Vgpb gpb 0 pwl(0 1 100.3n 1 100.4n 0)
+* MDAC1 CORE
+xsx0 vdd 0 ens0 gape sx0 sxb0 drv
+xsv0 vdd 0 ens0 gapl sv0 svb0 drv
+xev0 vdd 0 enev1 gapm ev0 evb0 drv
+xez0 vdd 0 enev1 gapm ez0 ezb0 drv
+xsx1 vdd 0 ens0 gape sx1 sxb1 drv
+xsv1 vdd 0 ens0 gapl sv1 svb1 drv
+xev1 vdd 0 enev2 gapm ev1 evb1 drv
+xez1 vdd 0 enev2 gapm ez1 ezb1 drv
+xsx2 vdd 0 enon gape sx2 sxb2 drv
+xsv2 vdd 0 enon gapl sv2 svb2 drv
+xmo0 vdd 0 enev1 gapm mo0 mob0 drv
+xms0 vdd 0 ens0 gape ms0 msb0 drv
+xmo1 vdd 0 enev2 gapm mo1 mob1 drv
+xms1 vdd 0 ens12 gape ms1 msb1 drv
+xms2 vdd 0 enon gape ms2 msb2 drv
+xcore vdd 0 inp inn xp xn outp outn mp mn vcm vcm refp refn vcm vcmx ibm orst rstn ck ckb
++ sx0 sv0 ev0 0 0 ez0 sx1 sv1 ev1 0 0 ez1 sx2 sv2 0 0 0 0
++ mo0 mob0 ms0 mo1 mob1 ms1 0 vdd ms2 0 vdd ms2 mdac1_core
+* the core's buses and plates are in its extraction
 
-.subckt obank x cf cs vcm vcmx otax out gs gsp ge
-* one side of a bank: Cf, Cs with c0 on X
-XCF x cf sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
-XCS x cs sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
-* wire/plate load, estimated until extracted
-CPF cf 0 25f
-CPS cs 0 25f
-CX x 0 50f
-S1 x vcmx gs 0 swm
-S2 cf vcm gsp 0 swm
-S3 cs vcm gsp 0 swm
-S4 x otax ge 0 swm
-S5 cf out ge 0 swm
-S6 cs vcm ge 0 swm
-.ends
-.subckt oload out vcm gp ge
-* one side of the MDAC2 load: Cs2 + Cf2, top plates (c0) on VCM
-XC1 t b sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
-XC2 t b sky130_fd_pr__cap_mim_m3_1 w=15.81 l=15.81
-* wire/plate load, estimated until extracted
-CPB b 0 50f
-RT t vcm 150
-S1 b vcm gp 0 swm
-S2 b out ge 0 swm
-.ends
-XBAP xap cfap csap vcm vcmx xp outp gsx gsp gea obank
-XBAN xan cfan csan vcm vcmx xn outn gsx gsp gea obank
-XBBP xbp cfbp csbp vcm vcmx xp outp gsx gsp geb obank
-XBBN xbn cfbn csbn vcm vcmx xn outn gsx gsp geb obank
-XLAP outp vcm gpa gea oload
-XLAN outn vcm gpa gea oload
-XLBP outp vcm gpb geb oload
-XLBN outn vcm gpb geb oload
+* MDAC2 LOADS: A is the load in slot 1, B in slot 2
+xpta vdd 0 ens12 gape pta ptba drv
+xpsa vdd 0 ens0 gapl psa psba drv
+xpoa vdd 0 enev1 gapl poa poba drv
+xptb vdd 0 enon gape ptb ptbb drv
+xpsb vdd 0 ens12 gapl psb psbb drv
+xpob vdd 0 enev2 gapl pob pobb drv
+xm2a outp outn vcm vcm vcm vcm vcm vdd 0 pta ptba psa psba 0 vdd poa poba 0 vdd mdac2_bank
+xm2b outp outn vcm vcm vcm vcm vcm vdd 0 ptb ptbb psb psbb 0 vdd pob pobb 0 vdd mdac2_bank
 
 .control
 set num_threads=1
 save v(outp) v(outn) v(xp) v(xn)
-tran 0.05n 150n 0 0.1n
+* steps up to 0.5 ns: within 0.03 mV of 0.1 ns steps on two mismatch samples at tt
+tran 20p 150n 0 0.5n
 let vod = v(outp) - v(outn)
 let voc = (v(outp) + v(outn))/2
 let vxc = (v(xp) + v(xn))/2
@@ -84,20 +80,25 @@ let xcm = -1
 meas tran vo find vod at=149.9n
 meas tran ocm find voc at=149.9n
 meas tran xcm find vxc at=149.9n
+* a failed operating point leaves the outputs near a rail; mismatch alone moves the output CM by
+* up to ~45 mV (3 sigma of 50 samples at tt), hence the 150 mV bounds
+let op_ok = 1
 if vo > 999
   echo "offset: output at the end of evaluation not measured"
-  quit 1
+  let op_ok = 0
 end
-if abs(ocm - 0.9) > 0.05
-  echo "offset: output CM $&ocm V is more than 50 mV from 0.9 V at the end of evaluation"
-  quit 1
+if abs(ocm - 0.9) > 0.15
+  echo "offset: output CM $&ocm V is more than 150 mV from 0.9 V at the end of evaluation"
+  let op_ok = 0
 end
-if abs(xcm - 0.5) > 0.1
-  echo "offset: X CM $&xcm V is more than 100 mV from 0.5 V at the end of evaluation"
-  quit 1
+if abs(xcm - 0.5) > 0.15
+  echo "offset: X CM $&xcm V is more than 150 mV from 0.5 V at the end of evaluation"
+  let op_ok = 0
 end
-let ota_out_mv = vo*1000
-echo "ota_out_mv = $&ota_out_mv"
-quit 0
+echo "op_ok = $&op_ok"
+if op_ok > 0
+  let ota_out_mv = vo*1000
+  echo "ota_out_mv = $&ota_out_mv"
+end
 .endc
 .end

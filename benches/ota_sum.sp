@@ -1,35 +1,32 @@
 ota_sum block bench: ota_sum + bias + two sum_banks driving two mdac2_banks (1 pF a side)
-* Design review R10: runs at every corner. With pair = 1 (--at pair=1) each MDAC2 bank has its
-* switched Miller capacitor pair (cells/miller_pair.spice, 0.16 pF a side and its switches) on the
-* SOP/SON bus with it, as in the top: about 1.2 pF a side. Prints (name = number):
+* Design review R10 at the sum bank's true extremes. Slot n: bank n mod 2 samples Vin(n); slot
+* n+1: it transfers with D(n) into a reset mdac2_bank, whose Miller pair (cells/miller_pair.spice)
+* is pre-charged with it on the SOP/SON bus, as in the top; the other two banks and pairs hang
+* their open switches on the bus. The sum bank gives SO = ka Vin - kb D Vref (16 : 9 : 5: ka = 3.2,
+* kb = 1.8, Vref = 0.6 V), so the targets are
+*   slots 1..4: full scale, (Vin, D) = (+0.6, +1) -> +0.84 V, (-0.6, -1) -> -0.84 V (0.48 / 1.32 V a side)
+*   slots 5, 6: an early trip by 60 mV, (+0.09, +1) -> -0.792 V, (-0.09, -1) -> +0.792 V
+*   slots 7..10: (+-vlo, 0) -> +-0.1 V, slots 9 and 10 300 ns long for the DC gain.
+* Figures (name = number):
 *   sat_margin_mv  smallest |Vds| - |Vdsat| (BSIM4 vdsat) over ota_sum's amplifier and bias devices
 *                  (XMT, XM1..XM8, XM7C, XM8C, XB1..XB7; not its switches or logic) at the end of
-*                  transfer slots with the output at +-0.78 V (the extremes, 0.51 / 1.29 V a side)
-*                  and at +-0.1 V (near its common mode)
-*   sat_margin_cm_mv  the same, output near its common mode only
-*   err40_pct      |SO - (ka*Vin - kb*D*0.6)| 40 ns after the end of the gap, in % of the 0.78 V
-*                  step, worse of the +0.78 and -0.78 V targets (two of each)
+*                  slots 3..6 (both extremes of both cases) and 9, 10 (near the common mode)
+*   sat_margin_cm_mv  the same, slots 9 and 10 only
+*   err40_pct      |SO - target| 40 ns after the end of the gap, in % of the target, worst of slots 3..6
 *   err_end_pct    the same at the end of the slot (49.9 ns)
-*   a0_db          DC gain -d(SOP-SON)/d(SXP-SXN) between +0.1 and -0.1 V outputs, each settled for 300 ns
+*   a0_db          DC gain -d(SOP-SON)/d(SXP-SXN) between the +0.1 and -0.1 V slots
 *   idd_ua         ota_sum's mean supply current over slots 3..8 (it includes the 20 uA IBS diode)
-* Timing as in the common part: slot 50 ns, gap 0..2.5 ns (GAPE/GAPL), Cref switches from 3.5 ns
-* (GAPD), CMFB refresh CK 0.9..2.0 ns, CKB low 0.8..2.1 ns; ideal enables with 0.1 ns edges.
-* Slot n: bank n mod 2 samples Vin(n); slot n+1: it transfers with D(n) into a reset mdac2_bank.
-* The sum bank's gains ka, kb (cells/sum_bank.spice: SO = (Cin Vin - Cref D Vref)/Csum, 16 : 9 : 5
-* gives 3.2 and 1.8) set the inputs: (Vin, D) = (+vhi, +1) -> -0.78 V, (-vhi, -1) -> +0.78 V
-* alternating (slots 1..6), then (+-vlo, 0) -> +-0.1 V (slots 7..10; slots 9 and 10 last 300 ns),
-* with vhi = (0.6 kb - 0.78)/ka (93.75 mV) and vlo = 0.1/ka. RSTN low (CMFB preset) until 51 ns.
-* SXP/SXN have 1 Gohm DC paths to VCMS (operating point only; 0.6 ms time constant).
-* Cells: bias, ota_sum, sum_bank, mdac2_bank, miller_pair. Each figure comes from a meas that starts from a
-* sentinel; if any is missing the bench prints why and no figure (the meas lines themselves also
-* print as name = value).
+* Timing: slot 50 ns, gap 0..2.5 ns (GAPE/GAPL), Cref switches from 3.5 ns (GAPD), CMFB refresh CK
+* 0.9..2.0 ns, CKB low 0.8..2.1 ns; ideal enables with 0.1 ns edges. RSTN low (CMFB preset) until
+* 51 ns. SXP/SXN have 1 GOhm DC paths to VCMS (operating point only; 0.6 ms time constant).
+* Each figure comes from a meas that starts from a sentinel; if one is missing the bench prints
+* why and no figure.
 
-* pair = 1: the Miller pairs ride with the MDAC2 banks; pair = 0: their switches stay open
-.param pair=0
-* the sum bank's gains and the inputs they ask for the +-0.78 V and +-0.1 V targets
+* the sum bank's gains and the inputs of the three cases
 .param ka=3.2
 .param kb=1.8
-.param vhi={(0.6 * kb - 0.78) / ka}
+.param vfs=0.6
+.param vet={(0.6 * kb - 0.792) / ka}
 .param vlo={0.1 / ka}
 Vdd vdd 0 {vdd}
 Vdds vdds vdd 0
@@ -48,14 +45,14 @@ Voff off 0 0
 XBIAS vdd 0 rstn ibm ibs vcmx vcms bias
 XLM ibm ibm vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.6 ps=40.6
 
-XDUT vdds 0 sxp sxn sop son vcm ibs pdn rstn ck ckb ota_sum
+XDUT vdds 0 sxp sxn sop son vcm ibs pdn rstn ck ckb vc vc ota_sum
 Rdcp sxp vcms 1G
 Rdcn sxn vcms 1G
 
 * input: Vin(n) held through slot n, changed 1 ns into the next slot (after SI opens)
 Evinp vinp vcm vind 0 0.5
 Evinn vinn vcm vind 0 -0.5
-Vind vind 0 PWL(0n {vhi} 0.95n {vhi} 1.05n {vhi} 50.95n {vhi} 51.05n {-vhi} 100.95n {-vhi} 101.05n {vhi} 150.95n {vhi} 151.05n {-vhi} 200.95n {-vhi} 201.05n {vhi} 250.95n {vhi} 251.05n {-vhi} 300.95n {-vhi} 301.05n {vlo} 350.95n {vlo} 351.05n {-vlo} 400.95n {-vlo} 401.05n {vlo} 450.95n {vlo} 451.05n {-vlo})
+Vind vind 0 PWL(0n {vfs} 0.95n {vfs} 1.05n {vfs} 50.95n {vfs} 51.05n {-vfs} 100.95n {-vfs} 101.05n {vfs} 150.95n {vfs} 151.05n {-vfs} 200.95n {-vfs} 201.05n {vet} 250.95n {vet} 251.05n {-vet} 300.95n {-vet} 301.05n {vlo} 350.95n {vlo} 351.05n {-vlo} 400.95n {-vlo} 401.05n {vlo} 450.95n {vlo} 451.05n {-vlo})
 * bank A enables (complements XB = VDD - X)
 Vsia sia 0 PWL(0n 0 2.45n 0 2.55n {vdd} 50.25n {vdd} 50.35n 0 102.45n 0 102.55n {vdd} 150.25n {vdd} 150.35n 0 202.45n 0 202.55n {vdd} 250.25n {vdd} 250.35n 0 302.45n 0 302.55n {vdd} 350.25n {vdd} 350.35n 0 402.45n 0 402.55n {vdd} 450.25n {vdd} 450.35n 0 752.45n 0 752.55n {vdd} 1050.25n {vdd} 1050.35n 0)
 Esiba siba 0 vdd sia 1
@@ -96,17 +93,38 @@ Vpry pry 0 PWL(0n {vdd} 50.25n {vdd} 50.35n 0 52.45n 0 52.55n {vdd} 100.25n {vdd
 Epsby psby 0 vdd psy 1
 Eprby prby 0 vdd pry 1
 XLY vcm vcm sop son s2 s2 vcm vdd 0 on off psy psby pry prby off on off on mdac2_bank
-* the Miller pairs of banks X and Y (pair = 1): on the SOP/SON bus while their bank is pre-charged
-* (PS), and emptied to VCM (output side) and VM (Miller side) while it is reset (PO)
+* the Miller pairs of banks X and Y: on the SOP/SON bus while their bank is pre-charged (PS), and
+* emptied to VCM (output side) and VM (Miller side) while it is reset (PO)
 Vvm vm 0 0.8
-Bmsx msx 0 V = {pair} * v(psx)
-Bmox mox 0 V = {pair} * v(prx)
-Bmoxb moxb 0 V = v(vdd) - v(mox)
-XMX vm vm vcm vcm sop son vm vdd 0 mox moxb msx miller_pair
-Bmsy msy 0 V = {pair} * v(psy)
-Bmoy moy 0 V = {pair} * v(pry)
-Bmoyb moyb 0 V = v(vdd) - v(moy)
-XMY vm vm vcm vcm sop son vm vdd 0 moy moyb msy miller_pair
+Bmoxb moxb 0 V = v(vdd) - v(prx)
+XMX vm vm vcm vcm sop son vm vdd 0 prx moxb psx miller_pair
+Bmoyb moyb 0 V = v(vdd) - v(pry)
+XMY vm vm vcm vcm sop son vm vdd 0 pry moyb psy miller_pair
+* the other two banks and pairs of the top, open on the bus (load, hold)
+XLZ1 vcm vcm sop son s2 s2 vcm vdd 0 off on off on off on off on off on mdac2_bank
+XLZ2 vcm vcm sop son s2 s2 vcm vdd 0 off on off on off on off on off on mdac2_bank
+XMZ1 vm vm vcm vcm sop son vm vdd 0 off on off miller_pair
+XMZ2 vm vm vcm vcm sop son vm vdd 0 off on off miller_pair
+* bus wire load of the top
+cwsop sop 0 40f
+cwson son 0 40f
+* plate loads of the Miller pairs, estimated as in the top until the core is extracted
+cwmxcmp xmx.cmp 0 12f
+cwmxcmn xmx.cmn 0 12f
+cwmxcop xmx.cop 0 8f
+cwmxcon xmx.con 0 8f
+cwmycmp xmy.cmp 0 12f
+cwmycmn xmy.cmn 0 12f
+cwmycop xmy.cop 0 8f
+cwmycon xmy.con 0 8f
+cwmz1cmp xmz1.cmp 0 12f
+cwmz1cmn xmz1.cmn 0 12f
+cwmz1cop xmz1.cop 0 8f
+cwmz1con xmz1.con 0 8f
+cwmz2cmp xmz2.cmp 0 12f
+cwmz2cmn xmz2.cmn 0 12f
+cwmz2cop xmz2.cop 0 8f
+cwmz2con xmz2.con 0 8f
 
 .control
 set num_threads=1
@@ -116,8 +134,8 @@ save v(sop) v(son) v(sxp) v(sxn) i(vdds)
 save @m.xdut.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 save @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat]
-save @m.xdut.xm4.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xm4.msky130_fd_pr__nfet_01v8[vdsat]
+save @m.xdut.xm3.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat]
+save @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[vds] @m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat]
 save @m.xdut.xm5.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xm5.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xm6.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xm6.msky130_fd_pr__pfet_01v8[vdsat]
 save @m.xdut.xm7.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xm7.msky130_fd_pr__pfet_01v8[vdsat]
@@ -138,8 +156,8 @@ let sx = v(sxp) - v(sxn)
 let m0 = abs(@m.xdut.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xmt.msky130_fd_pr__nfet_01v8[vdsat])
 let m1 = abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm1.msky130_fd_pr__nfet_01v8[vdsat])
 let m2 = abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm2.msky130_fd_pr__nfet_01v8[vdsat])
-let m3 = abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8[vdsat])
-let m4 = abs(@m.xdut.xm4.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xm4.msky130_fd_pr__nfet_01v8[vdsat])
+let m3 = abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm3.msky130_fd_pr__nfet_01v8_lvt[vdsat])
+let m4 = abs(@m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[vds]) - abs(@m.xdut.xm4.msky130_fd_pr__nfet_01v8_lvt[vdsat])
 let m5 = abs(@m.xdut.xm5.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm5.msky130_fd_pr__pfet_01v8[vdsat])
 let m6 = abs(@m.xdut.xm6.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm6.msky130_fd_pr__pfet_01v8[vdsat])
 let m7 = abs(@m.xdut.xm7.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xm7.msky130_fd_pr__pfet_01v8[vdsat])
@@ -200,6 +218,10 @@ let sm_3 = -1e30
 meas tran sm_3 find mm at=199.9n
 let sm_4 = -1e30
 meas tran sm_4 find mm at=249.9n
+let sm_5 = -1e30
+meas tran sm_5 find mm at=299.9n
+let sm_6 = -1e30
+meas tran sm_6 find mm at=349.9n
 let sm_9 = -1e30
 meas tran sm_9 find mm at=749.9n
 let sm_10 = -1e30
@@ -263,6 +285,14 @@ if sm_4 < -1e29
   echo "ota_sum bench: measurement sm_4 failed"
   let bad = 1
 end
+if sm_5 < -1e29
+  echo "ota_sum bench: measurement sm_5 failed"
+  let bad = 1
+end
+if sm_6 < -1e29
+  echo "ota_sum bench: measurement sm_6 failed"
+  let bad = 1
+end
 if sm_9 < -1e29
   echo "ota_sum bench: measurement sm_9 failed"
   let bad = 1
@@ -279,14 +309,14 @@ if bad > 0
   echo "ota_sum bench: no figures (a measurement failed)"
   quit
 end
-let t40_3 = abs(e40_3 - (-0.78))/0.78*100
-let tend_3 = abs(eend_3 - (-0.78))/0.78*100
-let t40_4 = abs(e40_4 - (0.78))/0.78*100
-let tend_4 = abs(eend_4 - (0.78))/0.78*100
-let t40_5 = abs(e40_5 - (-0.78))/0.78*100
-let tend_5 = abs(eend_5 - (-0.78))/0.78*100
-let t40_6 = abs(e40_6 - (0.78))/0.78*100
-let tend_6 = abs(eend_6 - (0.78))/0.78*100
+let t40_3 = abs(e40_3 - 0.84)/0.84*100
+let tend_3 = abs(eend_3 - 0.84)/0.84*100
+let t40_4 = abs(e40_4 + 0.84)/0.84*100
+let tend_4 = abs(eend_4 + 0.84)/0.84*100
+let t40_5 = abs(e40_5 + 0.792)/0.792*100
+let tend_5 = abs(eend_5 + 0.792)/0.792*100
+let t40_6 = abs(e40_6 - 0.792)/0.792*100
+let tend_6 = abs(eend_6 - 0.792)/0.792*100
 let err40 = t40_3
 let errend = tend_3
 if t40_4 > err40
@@ -318,6 +348,12 @@ let smx = sm_3
 if sm_4 < smx
   let smx = sm_4
 end
+if sm_5 < smx
+  let smx = sm_5
+end
+if sm_6 < smx
+  let smx = sm_6
+end
 let smc = sm_9
 if sm_10 < smc
   let smc = sm_10
@@ -329,7 +365,8 @@ end
 let smv = sm*1000
 let smcv = smc*1000
 let idd = abs(iavg)*1e6
-echo "so_m078 = $&e40_3  so_p078 = $&e40_4  (at 40 ns; targets -0.78, +0.78)"
+echo "ota_sum: SO at 40 ns $&e40_3 $&e40_4 $&e40_5 $&e40_6 V (targets 0.84, -0.84, -0.792, 0.792)"
+echo "ota_sum: margins at the end of slots 3..6 $&sm_3 $&sm_4 $&sm_5 $&sm_6 V"
 echo "sat_margin_mv = $&smv"
 echo "sat_margin_cm_mv = $&smcv"
 echo "err40_pct = $&err40"

@@ -6,10 +6,14 @@
 * the CLK rise that ends slot s and its residue is on OUTP - OUTN at the end of slot s + 2.
 * The post script (scripts/residue_post.py) computes the figures from residue.dat.
 
+* largest time step of the transient; 1 ns moved figures beyond a few uV (docs/failures.md),
+* and `signoff sim ... --at tstep_max=1n` repeats that trial
+.param tstep_max=0.2n
 .csparam tslot={tslot}
 .csparam nslots={nslots}
 .csparam nwarm={nwarm}
 .csparam tstop={(3 + nslots + 3) * tslot}
+.csparam tstep_max={tstep_max}
 
 vdd vdd 0 {vdd}
 vrefp refp 0 1.2
@@ -36,7 +40,6 @@ set xtrtol=3
 set wr_singlescale
 set wr_vecnames
 save v(vdd) i(vdd) v(vsp) v(vsn) v(outp) v(outn) v(d1h) v(d1l) v(xdut.sop) v(xdut.son) v(xdut.dh) v(xdut.dl) v(xdut.xm2b0.bp) v(xdut.xm2b0.bn) v(xdut.xm2b0.topp) v(xdut.xm2b0.topn) v(xdut.xm2b1.bp) v(xdut.xm2b1.bn) v(xdut.xm2b1.topp) v(xdut.xm2b1.topn) v(xdut.xm2b2.bp) v(xdut.xm2b2.bn) v(xdut.xm2b2.topp) v(xdut.xm2b2.topn) v(xdut.xm2b3.bp) v(xdut.xm2b3.bn) v(xdut.xm2b3.topp) v(xdut.xm2b3.topn)
-let tstep_max = 0.2n
 tran 20p $&tstop 0 $&tstep_max
 let vdd_v = vecmax(v(vdd))
 * VDD power over the counted samples (from the first counted slot to the end)

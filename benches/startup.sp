@@ -1,36 +1,39 @@
 Bhapre startup bench: VDD ramp, RSTN release, PCEN toggled mid-sequence (design review R5)
 * The top (cells/bhapre.spice) as the residue bench uses it, from a cold start: VDD, VCM and the
-* references ramp from 0 to their values over the first slot; CLK stays low while the bias starts
-* (its VCMS node takes ~1.8 us at ss_cold to come within 0.1 mV) and runs from 3 slots before
-* RSTN rises, as in the residue bench's reset; RSTN rises at rslots - 0.5 slots, so the
-* sequencer's slot 0 starts at the CLK rise at rslots * tslot. The input repeats a period of four
-* samples of the residue case (tests/cases/residue_sequence.txt: +0.18, -0.6, -0.18, +0.6 V)
-* from slot 0 on. PCEN falls so that it is registered low from slot 8 and rises so that it is
-* registered high again from slot 14: ota_sum is powered down in slot 13 only (logic/seq.sv powers
-* it down once PCEN has been low at six slot boundaries; sample 12 has its load reset to VCM) and
-* woken in slot 14; samples count again from 17, four slots after the wake-up. The post script
-* (scripts/startup_post.py) prints cm_main_mv, cm_sum_mv and first_ok_slot after the RSTN release
-* and the same figures (_pcen) after PCEN's return, from startup.dat. One run is ~60 slots (36 of
-* them the quiet bias start-up): 19-22 minutes of one core at ss_cold and ff_hot.
+* references ramp from 0 to their values over the first slot; CLK runs from slot 2 and RSTN rises
+* at rslots - 0.5 slots, so the sequencer's slot 0 starts at the CLK rise at rslots * tslot,
+* while the bias is still settling (its VCMS node takes ~1.8 us at ss_cold to come within
+* 0.1 mV): the figure counts the whole start-up. The input repeats a period of four samples of
+* the residue case (tests/cases/residue_sequence.txt: +0.18, -0.6, -0.18, +0.6 V) from slot 0
+* on. PCEN falls so that it is registered low from slot 8 and rises so that it is registered
+* high again from slot 14: logic/seq.sv keeps ota_sum pre-charging through slot 12, resets the
+* load to VCM in slot 13 (sample 12) and wakes ota_sum in slot 14, where it pre-charges sample 13
+* at once. The post script (scripts/startup_post.py) prints cm_main_mv, cm_sum_mv and
+* first_ok_slot after the RSTN release and the same figures (_pcen) after PCEN's return, from
+* startup.dat.
 .include $ROOT/cells/bhapre.spice
 .model bhapre_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq.vvp"] delay=0.1n
 .param tslot=50n
 * slots before slot 0: the ramp, then RSTN low
-.param rslots=36
+.param rslots=5
 * samples from slot 0; the last one's residue is on OUT at the end of slot nslots + 1
-.param nslots=22
+.param nslots=18
 * PCEN registered low from slot pcoff, high again from slot pcon
 .param pcoff=8
 .param pcon=14
+* largest time step of the transient; 1 ns moved figures beyond a few uV (docs/failures.md),
+* and `signoff sim ... --at tstep_max=1n` repeats that trial
+.param tstep_max=0.2n
 .csparam tslot={tslot}
 .csparam rslots={rslots}
 .csparam nslots={nslots}
 .csparam pcoff={pcoff}
 .csparam pcon={pcon}
 .csparam tstop={(rslots + nslots + 2) * tslot}
-* the waveforms are kept from one slot before CLK starts: below ~0.9 V of the ramp the logic is
-* undefined (switch gates sit at 20-30 % of VDD), which the gate-order monitor would count
-.csparam tstart={(rslots - 4) * tslot}
+.csparam tstep_max={tstep_max}
+* the waveforms are kept from the end of the ramp: below ~0.9 V of it the logic is undefined
+* (switch gates sit at 20-30 % of VDD), which the gate-order monitor would count
+.csparam tstart={tslot}
 
 * supplies and references ramp together over the first slot (every one of them from 0)
 vdd vdd 0 pwl(0 0 {tslot} {vdd})
@@ -73,7 +76,6 @@ option reltol=1e-4
 set wr_singlescale
 set wr_vecnames
 save v(vdd) v(vsp) v(vsn) v(outp) v(outn) v(d1h) v(d1l) v(xdut.sop) v(xdut.son) v(xdut.pdn)
-let tstep_max = 0.2n
 tran 20p $&tstop $&tstart $&tstep_max
 wrdata startup.dat v(vsp) v(vsn) v(outp) v(outn) v(d1h) v(d1l) v(xdut.sop) v(xdut.son) v(xdut.pdn)
 echo "tslot = $&tslot"

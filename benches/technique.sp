@@ -5,16 +5,23 @@ Bhapre technique bench: the main OTA's input step with the pre-charged load and 
 * 2.5 Vin - 1.5 D Vref), then RSTN low again with PCEN = 0 (the load reset to VCM, ota_sum off).
 * (One transient, because ngspice's d_cosim does not restart its co-simulator after a reset
 * command: see docs/failures.md.) Run A's slot 0 starts at 3 tslot, run B's at 27 tslot. The post script
-* scripts/technique_post.py prints step_mv, peak_mv, settle_ns, sum_err_mv for the first and
-* the reset_ figures for the second, and speedup_pct.
+* scripts/technique_post.py prints step_mv, peak_mv, settle_ns, sum_err_mv, steer_pct for the
+* first and the reset_ figures for the second, and speedup_pct.
+* steer_pct reads XP - XN through the transfer of a lone ota_main's input pair (its own bias
+* cell), swept slowly through the same transient, because the core may be an extraction in
+* which the pair's devices have no names.
 .include $ROOT/cells/bhapre.spice
 .model bhapre_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq.vvp"] delay=0.1n
 .param tslot=50n
 .param nslots=18
+* largest time step of the transient; 1 ns moved figures beyond a few uV (docs/failures.md),
+* and `signoff sim ... --at tstep_max=1n` repeats that trial
+.param tstep_max=0.2n
 .include $ROOT/tests/cases/technique_input.sp
 .csparam tslot={tslot}
 .csparam nslots={nslots}
 .csparam tstop={2 * (3 + nslots + 3) * tslot}
+.csparam tstep_max={tstep_max}
 
 vdd vdd 0 {vdd}
 vrefp refp 0 1.2
@@ -30,6 +37,16 @@ vs2p s2p vcm 0
 vs2n s2n vcm 0
 xdut vdd 0 inp inn refp refn vcm clk rstn pcen outp outn s2p s2n d1h d1l bhapre
 
+* LONE OTA FOR THE PAIR TRANSFER
+* Inputs at its own VCMX +- vsteer, which ramps from -0.25 to +0.25 V over the whole transient
+* (0.2 mV/ns, quasi-static for the first stage). A .dc after the transient would restart the
+* sequencer's co-simulator, which ngspice cannot do. The output loads and the CMFB sense node go
+* to VDD, so the second stage is off and the first stage runs as in the core.
+xsbias vdd 0 vdd sibm vdd scmx scms bias
+vsteer sxp scmx pwl(0 -0.25 {2 * (3 + nslots + 3) * tslot} 0.25)
+esteer sxn scmx sxp scmx -1
+xsota vdd 0 sxp sxn soutp soutn smp smn svm vcm sibm 0 vdd 0 vdd vdd vdd svcf svcf ota_main
+
 .control
 set num_threads=1
 * ngspice lowers trtol to 1 for the whole circuit when XSPICE devices (here the sequencer's
@@ -39,10 +56,12 @@ set num_threads=1
 set xtrtol=3
 set wr_singlescale
 set wr_vecnames
-save v(vdd) v(vsp) v(vsn) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.gapl) v(xdut.sop) v(xdut.son) v(xdut.dh) v(xdut.dl) v(d1h) v(d1l)
-let tstep_max = 0.2n
+save v(vdd) v(vsp) v(vsn) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.gapl) v(xdut.sop) v(xdut.son) v(xdut.dh) v(xdut.dl) v(d1h) v(d1l) v(sxp) v(sxn) @m.xsota.xm1p.msky130_fd_pr__pfet_01v8_lvt[id] @m.xsota.xm1n.msky130_fd_pr__pfet_01v8_lvt[id]
 tran 20p $&tstop 0 $&tstep_max
-wrdata technique.dat v(vsp) v(vsn) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.gapl) v(xdut.sop) v(xdut.son) v(xdut.dh) v(xdut.dl) v(d1h) v(d1l)
+let pair_vd = v(sxp) - v(sxn)
+let pair_id_p = @m.xsota.xm1p.msky130_fd_pr__pfet_01v8_lvt[id]
+let pair_id_n = @m.xsota.xm1n.msky130_fd_pr__pfet_01v8_lvt[id]
+wrdata technique.dat v(vsp) v(vsn) v(outp) v(outn) v(xdut.xp) v(xdut.xn) v(xdut.gapl) v(xdut.sop) v(xdut.son) v(xdut.dh) v(xdut.dl) v(d1h) v(d1l) pair_vd pair_id_p pair_id_n
 echo "tslot = $&tslot"
 echo "nslots = $&nslots"
 set monitor_plots = ( tran1 )

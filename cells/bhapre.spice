@@ -12,6 +12,18 @@
 * --- bias, clocks, threshold ladder, comparators
 xbias VDD VSS RSTN IBM IBS VCMX VCMS bias
 xclk VDD VSS CLK GAPE GAPL GAPM GAPD ORST STB SEQCK CK CKB clkgen
+* wire loads of the clock nets, estimated until the IP is drawn: a spine across the blocks that
+* a net reaches plus 15 um to each drv cell, at 0.13 fF/um (met1/met2)
+* GAPE: 13 drv over MDAC1, the sum banks, MDAC2 and the Miller pairs, 300 + 195 um
+cwgape GAPE VSS 65f
+* GAPL: 20 drv over MDAC1, the sum banks, the SOP/SON reset and MDAC2, 300 + 300 um
+cwgapl GAPL VSS 80f
+* GAPM: 16 drv inside the MDAC1 core (X, Cf and reference switches, Miller pairs), 200 + 240 um
+cwgapm GAPM VSS 60f
+* GAPD: 6 drv at the two sum banks, 100 + 90 um
+cwgapd GAPD VSS 25f
+* SEQCK: from clkgen to the sequencer's clock pin, 100 um
+cwseqck SEQCK VSS 13f
 xlad REFP REFN T3 T5 VSS ladder
 * high comparator: Vin > T5 - T3 = +Vref/4; low comparator: Vin > T3 - T5 = -Vref/4
 xcmph VDD VSS INP INN T5 T3 STB DH DHB comparator
@@ -46,43 +58,46 @@ abrout [d_s1_2 d_s1_1 d_s1_0 d_ep_2 d_ep_1 d_ep_0 d_em_2 d_em_1 d_em_0 d_ez_2 d_
 +  en_rs en_pdn D1H D1L] bhapre_out
 .model bhapre_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.1n t_fall=0.1n)
 
-* --- main OTA and its three banks (MDAC1)
-xota VDD VSS XP XN OUTP OUTN MP MN VM VCM IBM ORST RSTN CK CKB ota_main
-* wire loads, estimated until the core is drawn: X bus 20 fF, OUT bus 60 fF a side
-cwxp XP VSS 20f
-cwxn XN VSS 20f
-cwop OUTP VSS 60f
-cwon OUTN VSS 60f
+* --- MDAC1 core (cells/mdac1_core.spice): ota_main, its three banks and four Miller pairs
+xcore VDD VSS INP INN XP XN OUTP OUTN MP MN SOP SON REFP REFN VCM VCMX IBM ORST RSTN CK CKB
++ g_sx0 g_sv0 g_ev0 g_ep0 g_em0 g_ez0 g_sx1 g_sv1 g_ev1 g_ep1 g_em1 g_ez1
++ g_sx2 g_sv2 g_ev2 g_ep2 g_em2 g_ez2
++ g_mo0 gb_mo0 g_ms0 g_mo1 gb_mo1 g_ms1 g_mo2 gb_mo2 g_ms2 g_mo3 gb_mo3 g_ms3 mdac1_core
+* OUT from the core's pins to the four MDAC2 banks beside it (the core's own buses are in its
+* extraction): about 230 um a side, estimated until the IP is drawn
+cwop OUTP VSS 30f
+cwon OUTN VSS 30f
+
+* MDAC1 banks: the evaluation's feedback (EV) and reference switches (EP, EM, EZ) close on GAPM,
+* after the pre-charged MDAC2 bank has met OUT on GAPL, so that OUT starts from the estimate
+* before Cf, Cs and the Miller pair are connected
 
 * MDAC1 bank 0: samples in slots s = 0 mod 3, evaluates in s = 2 mod 3
-xm1b0 INP INN XP XN OUTP OUTN REFP REFN VCM VCMX VDD VSS g_sx0 g_sv0 g_ev0 g_ep0 g_em0 g_ez0 mdac1_bank
 xdsx0 VDD VSS en_s1_0 GAPE g_sx0 gb_sx0 drv
 xdsv0 VDD VSS en_s1_0 GAPL g_sv0 gb_sv0 drv
 xdev0 VDD VSS en_s1_2 GAPM g_ev0 gb_ev0 drv
-xdep0 VDD VSS en_ep_0 GAPL g_ep0 gb_ep0 drv
-xdem0 VDD VSS en_em_0 GAPL g_em0 gb_em0 drv
-xdez0 VDD VSS en_ez_0 GAPL g_ez0 gb_ez0 drv
+xdep0 VDD VSS en_ep_0 GAPM g_ep0 gb_ep0 drv
+xdem0 VDD VSS en_em_0 GAPM g_em0 gb_em0 drv
+xdez0 VDD VSS en_ez_0 GAPM g_ez0 gb_ez0 drv
 
 * MDAC1 bank 1: samples in slots s = 1 mod 3, evaluates in s = 0 mod 3
-xm1b1 INP INN XP XN OUTP OUTN REFP REFN VCM VCMX VDD VSS g_sx1 g_sv1 g_ev1 g_ep1 g_em1 g_ez1 mdac1_bank
 xdsx1 VDD VSS en_s1_1 GAPE g_sx1 gb_sx1 drv
 xdsv1 VDD VSS en_s1_1 GAPL g_sv1 gb_sv1 drv
 xdev1 VDD VSS en_s1_0 GAPM g_ev1 gb_ev1 drv
-xdep1 VDD VSS en_ep_1 GAPL g_ep1 gb_ep1 drv
-xdem1 VDD VSS en_em_1 GAPL g_em1 gb_em1 drv
-xdez1 VDD VSS en_ez_1 GAPL g_ez1 gb_ez1 drv
+xdep1 VDD VSS en_ep_1 GAPM g_ep1 gb_ep1 drv
+xdem1 VDD VSS en_em_1 GAPM g_em1 gb_em1 drv
+xdez1 VDD VSS en_ez_1 GAPM g_ez1 gb_ez1 drv
 
 * MDAC1 bank 2: samples in slots s = 2 mod 3, evaluates in s = 1 mod 3
-xm1b2 INP INN XP XN OUTP OUTN REFP REFN VCM VCMX VDD VSS g_sx2 g_sv2 g_ev2 g_ep2 g_em2 g_ez2 mdac1_bank
 xdsx2 VDD VSS en_s1_2 GAPE g_sx2 gb_sx2 drv
 xdsv2 VDD VSS en_s1_2 GAPL g_sv2 gb_sv2 drv
 xdev2 VDD VSS en_s1_1 GAPM g_ev2 gb_ev2 drv
-xdep2 VDD VSS en_ep_2 GAPL g_ep2 gb_ep2 drv
-xdem2 VDD VSS en_em_2 GAPL g_em2 gb_em2 drv
-xdez2 VDD VSS en_ez_2 GAPL g_ez2 gb_ez2 drv
+xdep2 VDD VSS en_ep_2 GAPM g_ep2 gb_ep2 drv
+xdem2 VDD VSS en_em_2 GAPM g_em2 gb_em2 drv
+xdez2 VDD VSS en_ez_2 GAPM g_ez2 gb_ez2 drv
 
 * --- summing OTA and its two banks
-xsum VDD VSS SXP SXN SOP SON VCM IBS PDN RSTN CK CKB ota_sum
+xsum VDD VSS SXP SXN SOP SON VCM IBS PDN RSTN CK CKB SVC SVC ota_sum
 xdpdn VDD VSS en_pdn VSS PDN PDNB drv
 cwsxp SXP VSS 10f
 cwsxn SXN VSS 10f
@@ -117,22 +132,15 @@ xdrs VDD VSS en_rs GAPL g_rs gb_rs drv
 * bank b, pre-charged on the SOP/SON bus with it and connected as ota_main's Cc while the bank is
 * the load; own drivers with the bank's enables: the connection (PO) on GAPM, as the rest of the
 * main OTA's feedback (it opens after MDAC2's sampling instant and plates), the pre-charge (PS) on
-* GAPE; GAPL (~35 drv inputs) and the PO gates stay as fast as before
-xmp0 MP MN OUTP OUTN SOP SON VM VDD VSS g_mo0 gb_mo0 g_ms0 miller_pair
+* GAPE
 xdmo0 VDD VSS en_p2_2 GAPM g_mo0 gb_mo0 drv
 xdms0 VDD VSS en_p2_1 GAPE g_ms0 gb_ms0 drv
-xmp1 MP MN OUTP OUTN SOP SON VM VDD VSS g_mo1 gb_mo1 g_ms1 miller_pair
 xdmo1 VDD VSS en_p2_3 GAPM g_mo1 gb_mo1 drv
 xdms1 VDD VSS en_p2_2 GAPE g_ms1 gb_ms1 drv
-xmp2 MP MN OUTP OUTN SOP SON VM VDD VSS g_mo2 gb_mo2 g_ms2 miller_pair
 xdmo2 VDD VSS en_p2_0 GAPM g_mo2 gb_mo2 drv
 xdms2 VDD VSS en_p2_3 GAPE g_ms2 gb_ms2 drv
-xmp3 MP MN OUTP OUTN SOP SON VM VDD VSS g_mo3 gb_mo3 g_ms3 miller_pair
 xdmo3 VDD VSS en_p2_1 GAPM g_mo3 gb_mo3 drv
 xdms3 VDD VSS en_p2_0 GAPE g_ms3 gb_ms3 drv
-* wire load of the MP/MN bus to the four pairs, estimated until the core is drawn
-cwmp MP VSS 10f
-cwmn MN VSS 10f
 
 * MDAC2 bank 0: stage-2 slot s = 0 mod 4, pre-charge 1, sample (load of ota_main) 2, hold 3
 xm2b0 OUTP OUTN SOP SON S2P S2N VCM VDD VSS g_pt0 gb_pt0 g_ps0 gb_ps0 VSS VDD g_po0 gb_po0 g_p20 gb_p20 mdac2_bank

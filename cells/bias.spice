@@ -24,8 +24,11 @@ XRB RS VSS VSS sky130_fd_pr__res_high_po w=1 l=54
 * PMOS mirror 4/2, L = 2 for supply rejection; XP2 is the diode
 XP1 VN VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XP2 VP VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* start-up: weak pull-up (0.42/8, well under 1 uA) holds SU high while VN is low; XS3 then
-* pushes current from VDD into the NMOS diode; once VN is up XS2 (2/1) pulls SU to VSS and XS3 is off
+* start-up: weak pull-up XS1 (0.42/8) holds SU high while VN is low; XS3 then pushes current
+* from VDD into the NMOS diode; once VN is up XS2 (2/1) pulls SU to ~20 mV and XS3 is off. XS1
+* keeps drawing its saturation current through XS2 after start-up: 1.0 uA at ss (1.71 V, -40 and
+* 85 C), 1.4 uA at tt, 1.9 uA at ff 1.89 V 85 C (transient operating point of the cell alone,
+* 20 us), under 2 % of the cell's own current
 XS1 SU VSS VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XS2 SU VN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XS3 VDD SU VN VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -18,14 +18,6 @@ XCFP TXP BFP sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 * Cf, P side: the same unit as Cs, so the gain of 2 rests on the ratio of two equal units
 XCSN TXN BSN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
 XCFN TXN BFN sky130_fd_pr__cap_mim_m3_1 w=15.66 l=15.66
-* bottom-plate (met3) parasitic to substrate, ~5 % of C: wire/plate load, estimated until extracted
-CPBSP BSP VSS 25f
-CPBFP BFP VSS 25f
-CPBSN BSN VSS 25f
-CPBFN BFN VSS 25f
-* summing-node wiring and top-plate edge: wire load, estimated until extracted
-CPXP TXP VSS 10f
-CPXN TXN VSS 10f
 
 * --- sample: X plates to VCMX (0.5 V): plain NMOS, Vgs ~ 1.2 V even at ss_cold
 XMSXP TXP SX VCMX VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58

@@ -15,14 +15,10 @@
 * CMN (Miller-side plates), COP, CON (output-side plates).
 .subckt miller_pair MP MN OUTP OUTN SOP SON VM VDD VSS PO POB PS
 
-* ---- Cc = 0.16 pF a side (cap_mim_m3_1, 8.9 um square): GBW ~ 130 MHz into the evaluation load ----
-XCCP COP CMP sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-XCCN CON CMN sky130_fd_pr__cap_mim_m3_1 w=8.9 l=8.9
-* wire/plate load, estimated until extracted
-CPMP CMP VSS 6f
-CPMN CMN VSS 6f
-CPOP COP VSS 4f
-CPON CON VSS 4f
+* ---- Cc = 0.32 pF a side (cap_mim_m3_1, 12.5 um square): ota_main's output noise goes as
+* 1/Cc, and its first stage runs at twice the current for the same bandwidth ----
+XCCP COP CMP sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+XCCN CON CMN sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 
 * ---- PO, Miller side: native 8/0.5 (MP ~ 0.7..0.9 V), ~0.6 kohm at ss_cold, in series with Rz;
 * MP moves only by Vres / A2, so its resistance is nearly signal-independent ----
@@ -35,11 +31,11 @@ XOAPP COP POB OUTP VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 p
 XOANN CON PO OUTN VSS sky130_fd_pr__nfet_03v3_nvt w=8 l=0.7 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XOANP CON POB OUTN VDD sky130_fd_pr__pfet_01v8_lvt w=16 l=0.35 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
-* ---- PS, Miller side to VM: native 2/0.5, ~2.5 kohm: 0.4 ns with Cc, of a 47.5 ns pre-charge ----
+* ---- PS, Miller side to VM: native 2/0.5, ~2.5 kohm: 0.8 ns with Cc, of a 47.5 ns pre-charge ----
 XMSP CMP PS VM VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMSN CMN PS VM VSS sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * ---- PS, output side to the SOP/SON bus (0.51..1.29 V): native 4/0.7 as the sum bank's, ~0.6..5 kohm
-* at ss_cold: under 1 ns with Cc ----
+* at ss_cold: under 2 ns with Cc ----
 XOSP COP PS SOP VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XOSN CON PS SON VSS sky130_fd_pr__nfet_03v3_nvt w=4 l=0.7 ad=1.16 as=1.16 pd=8.58 ps=8.58
 .ends miller_pair

@@ -1,70 +1,183 @@
-Design review: cases of the second review of the plan
-=====================================================
+Design review
+=============
 
-A second review of the plan and the specification (issue 4) put four cases, found by reading
-only. Each was checked here with the shortest run that shows it; those that held are entered
-below, with what was changed. The first review's findings R1-R11 are in docs/review.md.
+The plan was reviewed before any design work (R1-R11), a second review of the plan put four
+further cases (P1-P4), and the review of the first landing found L1-L6 and four lesser faults
+(L7-L10). Each finding is entered once below, with the case that fails, its severity, what was
+changed, and the bench, row, fault or run that covers it. Severity is B where the fault blocks
+a row of the specification, O where it opens a hole in a check, and L where it is a fault of
+limits, errors or mode changes. The figures themselves are in the README's table, each with the
+run that made it; the design failures met on the way are in docs/failures.md.
 
-1. Equalizing the Miller nodes cannot keep the OTA input step within 80 mV
----------------------------------------------------------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 5 35 30
 
-*Held.* ORST leaves Cc with no differential charge; when the pre-charged load pulls OUT to
-Vres, Cc couples the jump into the second stage, and only the first stage can recharge it.
-The technique bench at tt showed it: with the Miller nodes equalized and held through the
-connection, step_mv was 196-226 mV (sign-off runs 4-6) against 80 mV.
-
-Change: ota_main's Cc is now four switched pairs (cells/miller_pair.spice), one riding with each
-MDAC2 bank. A pair is pre-charged with its bank, its output-side plates on the SOP/SON bus that
-ota_sum drives and its Miller-side plates on VM (a replica of the first-stage output level, in
-ota_main), and connects as the OTA's Cc while that bank is the load, on GAPM like the rest of
-the OTA's feedback. It uses the banks' existing enables, so the sequencer did not change for it.
-The pair's output plates share charge with the load, so the sum bank's ratio now counts Cc in
-the load and the output node's own capacitance Co: 16 : 9 : 5 (SO = 3.2 Vin - 1.8 D Vref) in
-place of 5 : 3 : 2 (docs/failures.md 36). Technique bench at tt: step_mv 187 mV with the pairs
-and 5 : 3 : 2, 138 mV with 16 : 9 : 5; settle_ns fell from 17.5 to 16.2 ns and speedup_pct rose
-to 30 % (131-148 mV over the corners in the sign-off run of commit a665ee5). The row input_step
-is still missed: what is left is a
-spike of about 0.2 ns at the connection, Cf's plate meeting an output node that Co holds at
-zero, and the pair's plates pre-charged to the load's target rather than to Vres. It stays in
-signoff/pending with its figure.
-
-2. The residue row can pass without the MDAC1 core being extracted
-------------------------------------------------------------------
-
-*Held, not built yet.* The plan draws ota_main and mdac1_bank as separate leaf cells, and the
-specification's row names only ota_main as its cell, so the shared X and OUT buses and the
-banks' own parasitics could stay estimates while the row passes. Nothing is drawn yet. The rule
-for the layout, written into the pending row mdac1_core_layout: the Magic Tcl script places
-and wires ota_main with the three mdac1_banks (and the four Miller pairs on MP/MN and OUT), that
-assembly is extracted and used by both residue benches, and a run in which any part of the
-core is schematic fails.
-
-3. Samples at +-149 / +-151 mV may never cross a code
------------------------------------------------------
-
-*Held.* With the thresholds off by more than about 1 mV, every sample of the old sequence next
-to a threshold gives the same code, and the residue bench, which uses the decision the circuit
-took, would not notice; a Cs/Cf ratio error on D = +-1 at small inputs would then go unseen.
-Change: the residue period (scripts/make_cases.py, tests/cases) adds samples at +-120 and
-+-180 mV, 30 mV inside and outside each threshold, beyond the plan's 20 mV of systematic
-threshold error; the residue post script prints crossing_missing, the number of thresholds next
-to which the counted samples within 35 mV did not give both neighbouring codes, and the row
-residue_crossings (at most 0) fails otherwise.
-
-4. Nothing checks that the real sequencer finishes inside the gap
------------------------------------------------------------------
-
-*Held.* The benches run logic/seq.sv as ideal logic with a 0.1 ns d_cosim delay. Synthesised
-to sky130_fd_sc_hd (flow/seq) and timed by OpenSTA at each corner's Liberty against the gap
-windows simulated from clkgen at the same corner, the SEQCK-to-enable path of the first
-version missed its window at every corner (slack -0.68 ns at tt, -2.94 ns at ss_cold; the
-enables came out of two or three gate levels after the counters), while the decision path had
-0.87 ns or more to spare. Change: the command bench seq_timing (scripts/seq_timing.py) prints
-seqck_slack_ns, d_slack_ns and seq_power_mw; rows seq_seqck_slack and seq_d_slack (at least 0,
-every corner) and seq_power (at most 0.05 mW, tt); logic/seq.sv registers its enables one slot
-ahead, so that each SEQCK-timed enable comes straight from a flip-flop, and flow/seq sizes the
-netlist at the slow Liberty. Sign-off run of commit a665ee5: seqck_slack_ns 0.18 (ss_cold) to
-0.61 ns (tt), d_slack_ns 1.81 ns or more, seq_power_mw 0.048 at tt; seq_tb 0 failures on the RTL
-and on the synthesised netlist. The benches keep the d_cosim delay at 0.1 ns: the synthesised
-delay (up to 1.5 ns at ss_cold) can not be d_cosim's, which loses output changes when input
-events come within its delay; that comparison stays in signoff/pending (dcosim_delay_check).
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - The load pre-charged to the residue itself: Cf's plate still holds Vin, and charge sharing
+       leaves 88-90 mV at X at the code crossings.
+     - O, L
+     - The sum bank drives the charge-balanced target. With the output node and the Miller
+       pair counted in the load the ratio is 16 : 9 : 5 (SO = 3.2 Vin - 1.8 D Vref), where the
+       paper's 5 : 3 : 2 gives 2.5 Vin - 1.5 D Vref (docs/failures.md 36).
+     - Technique bench at every corner on +-149 / +-151 mV, +-0.6 V and 0: step_mv (row
+       input_step) and sum_err_mv.
+   * - R2
+     - ORST overlapping the sampling instant and the ending bank: a memory error that mean
+       removal keeps.
+     - O, L, B
+     - ORST comes from GAPM's own output, strictly inside the gap; it equalizes outputs,
+       first-stage outputs and inputs.
+     - Gate-order monitor in residue, residue26 and technique (rows \*_gate_overlap,
+       \*_gate_order); residue_held and residue26_held (held_diff_mv <= 0.1 mV);
+       residue_memory; fault tests/faults/orst_whole_gap.patch fails residue26_held.
+   * - R3
+     - Shorting the outputs leaves the Miller state on Cc; the class-A stage drags the new load
+       back and the first stage slews.
+     - B
+     - ota_main's Cc is four switched pairs (cells/miller_pair.spice), each pre-charged with
+       its MDAC2 bank and connected while that bank is the load. MDAC1's feedback, Cf and
+       reference switches close on GAPM, four delay stages after the pre-charged load meets OUT
+       (docs/failures.md 45).
+     - Technique bench at every corner: step_mv, peak_mv (first 5 ns) and steer_pct.
+   * - R4
+     - Standard-Vt switches at mid-rail: 12.6 kOhm at ss_cold.
+     - L, B
+     - Native NMOS on mid-rail plates and references, standard NMOS at VCMX, each sized for
+       150 Ohm at ss_cold.
+     - Switch bench (rows switch_ron at ss_cold, switch_leak); residue at ss_cold.
+   * - R5
+     - CMFB charges starting near 0 V; PCEN changed mid-run connects SO while ota_sum wakes.
+     - L, O
+     - RSTN presets the CMFB charges, equalizes both OTAs and resets the sequencer; PCEN is
+       registered at a slot boundary; warm-up by a count the startup bench justifies.
+     - residue_cm and residue26_cm (cm_mv <= 1 mV, main and summing OTA printed apart); the
+       startup bench (row startup, every corner).
+   * - R6
+     - Enables changing outside the gap; the decision-dependent Cref switches without
+       break-before-make.
+     - O
+     - Sequencer clocked by SEQCK inside the gap, each enable registered one slot ahead; Cref
+       on GAPD; d_cosim and bridge delays of 0.1 ns.
+     - Gate-order monitor; bench seq_timing (rows seq_seqck_slack, seq_seqck_early,
+       seq_d_slack) against the gap windows simulated from clkgen at each corner. The
+       comparison of err_mv at the synthesised delay is open (signoff/pending,
+       dcosim_delay_check).
+   * - R7
+     - A dead comparator repeats a stale measurement in all 50 samples; the loop bench prints
+       a margin from a railed operating point.
+     - O
+     - Comparator bisection that fails unless each threshold crosses once; operating-point
+       checks in loop and offset; benches print a 0/1 figure that a row bounds (L1).
+     - Rows comparator_ok, offset_op, loop_op; faults comparator_latch_nosupply and
+       comparator_threshold_shift, and a circuit fault on a stability row (L9).
+   * - R8
+     - The model's seeded noise decides the 0.4 mV match.
+     - O
+     - model_match with the model's draws off, SNDR with them on.
+     - The model bench is not built yet (signoff/pending).
+   * - R9
+     - A 1 mV comparator sweep and the long benches do not fit CI.
+     - B
+     - Bisection, counted slots, trtol 3, a 1 ns largest step in the long benches.
+     - The bench time table in the README, from the sign-off run it names.
+   * - R10
+     - ota_sum has no tail margin at ss_cold and misses its lowest output at ff_hot.
+     - B
+     - VCMS from a replica of the input pair and tail; ota_sum sized for the 16 : 9 : 5 bank's
+       extremes (L3).
+     - ota_sum bench at every corner (rows ota_sum_saturation, ota_sum_settling).
+   * - R11
+     - 3-sigma comparator threshold near 74 mV with small devices; kickback onto the shared
+       ladder.
+     - B
+     - 4/0.3 inputs and 2/0.3 latch as separate instances; 1 pF on each ladder tap.
+     - Rows comparator_high_3sigma, comparator_low_3sigma (50 samples, every corner),
+       comparator_kick.
+   * - P1
+     - Equalizing the Miller nodes cannot keep the input step within 80 mV (196-226 mV at tt).
+     - B
+     - The switched Miller pairs of R3 and the 16 : 9 : 5 target.
+     - Technique bench at every corner (row input_step).
+   * - P2
+     - The residue row can pass with the MDAC1 core never extracted.
+     - O
+     - The core is one drawn cell, mdac1_core (ota_main, three banks, four Miller pairs),
+       named by the residue rows; its layout key in signoff/bhapre.toml makes every bench that
+       holds it simulate its extraction.
+     - signoff/mdac1_core.toml (drc, lvs, pex, row core_gain_error); residue_error and
+       function_tt on the extraction.
+   * - P3
+     - Samples at +-149 / +-151 mV may never cross a code, so a ratio error on D = +-1 goes
+       unseen.
+     - O
+     - Samples at +-120 and +-180 mV in the residue period.
+     - Row residue_crossings.
+   * - P4
+     - Nothing checks that the real sequencer finishes inside the gap.
+     - B
+     - Enables registered one slot ahead; the netlist sized at the slow Liberty.
+     - Bench seq_timing at every corner.
+   * - L1
+     - loop.sp, comparator.sp and offset.sp ended with a non-zero exit on a bad state, which
+       signoff counts as a crash, never a catch; two pending rows blamed the tool.
+     - O
+     - Each bench prints the reason and a 0/1 figure, and exits 0 (docs/failures.md 44).
+     - Rows comparator_ok, offset_op, loop_op; both comparator faults rerun and caught.
+   * - L2
+     - residue_cm 2.69 mV at tt after 28 warm-up slots, 0.04 mV after 20.
+     - B
+     - See docs/failures.md 46: the slow charge found, preset by RSTN, warm-up 8 slots.
+     - residue_cm at every corner with an 8-slot warm-up; cm_main_mv and cm_sum_mv printed
+       apart.
+   * - L3
+     - ota_sum tested at +-0.78 V while the bank asks +-0.84 V and 0.792 V at an early trip.
+     - B
+     - The ota_sum bench drives both extremes with the Miller pairs on the bus; ota_sum
+       retuned.
+     - Rows ota_sum_saturation and ota_sum_settling at every corner.
+   * - L4
+     - Loop bench with an ideal bias and plain-capacitor banks: about 0.2 pF a side left out.
+     - B
+     - The loop bench holds the bias cell and the real mdac1_bank, miller_pair and mdac2_bank
+       cells with the top's wire loads; the NMOS cascode bias comes from a poly divider;
+       loop_sum added for ota_sum.
+     - Rows phase_margin, main_cm_phase_margin (and the first-stage CM loop printed),
+       sum_phase_margin, sum_cm_phase_margin, loop_op, every corner.
+   * - L5
+     - The comparator 3-sigma rows ran at tt only.
+     - B
+     - The rows name all four corners.
+     - 50 fixed-seed samples at each corner in the sign-off run.
+   * - L6
+     - ota_main's noise allowed only 58.1 dB at ff_hot.
+     - B
+     - First stage at twice the current and width, Cc doubled.
+     - Noise bench at every corner (sndr_allowed_db).
+   * - L7
+     - held_diff_mv compared the largest errors, not each sample's.
+     - O
+     - The largest per-sample difference, each series less its mean.
+     - tests/python/test_residue_post.py; rows residue_held, residue26_held.
+   * - L8
+     - The gap and SEQCK nets had no wire load while seq_seqck_slack was 0.18 ns at ss_cold.
+     - B
+     - Estimated wire loads on GAPE, GAPL, GAPM, GAPD and SEQCK, clkgen's buffers resized.
+     - Bench seq_timing at every corner.
+   * - L9
+     - loop_no_dc_path patched the bench, so it was no designer's slip.
+     - O
+     - A circuit fault in its place (signoff/bhapre.toml).
+     - The fault's row fails at every corner.
+   * - L10
+     - The sequencer's ``bit`` types make a reset test on unknowns vacuous; the bias start-up
+       device's comment understated its current (1.0-1.9 uA against "well under 1 uA").
+     - O
+     - The reset test runs on the flow's netlist with four-state cell models (not built yet,
+       signoff/pending); the bias cell's comment gives the measured current.
+     - Reset test: pending. XS2: transient of the bias cell at four corners.

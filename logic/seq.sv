@@ -25,11 +25,12 @@
 // bank that evaluates sample s-1 in that slot, and D1H, D1L: they hold through the slot while
 // dq takes the next decision.
 //
-// PCEN is registered at the slot boundary (zc counts the slots since the last PCEN). The
-// pre-charge mode of slot s is PCEN of four slots earlier, so ota_sum is woken four slots
-// before its first pre-charge (its output common mode takes about 400 ns to settle after a
-// wake-up, two slots were not enough); it is powered down one slot after the last pre-charge,
-// once that bank has been used as the load.
+// PCEN is registered at the slot boundary (zc counts the slots since the last PCEN). ota_sum
+// is powered from the slot that registers PCEN high and drives the SOP/SON bus from that slot
+// on: rs, the bus reset, is its complement, and the sum bank in transfer and the pre-charging
+// MDAC2 bank are connected in every slot whatever the mode, so the sample taken in the slot
+// before the wake-up is the first one pre-charged again. After PCEN falls, ota_sum keeps
+// pre-charging for five slots and is powered down in the sixth.
 //
 // While RSTN is low every enable is 0 (every bank open, asynchronous reset of every output
 // register); ota_sum stays powered while PCEN is high (pdn = !PCEN, from the gate after its

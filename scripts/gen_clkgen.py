@@ -7,7 +7,8 @@ import sys
 
 # tap table (chain node index; even = CLK's polarity, odd = inverted)
 N = int(sys.argv[1]) if len(sys.argv) > 1 else 43
-K = dict(k06=10, k03=2, k05=6, k08=7, k09=10, k10=12, k20=23, k21=24, k25=29, k35=43, morst=6, k20o=23)
+K = dict(k06=10, k03=2, k05=6, k08=7, k09=10, k10=12, k20=23, k21=24, k25=29, k33=33, k35=43, morst=6,
+         k20o=23)
 for a in sys.argv[2:]:
     k, v = a.split("=")
     K[k] = int(v)
@@ -81,17 +82,21 @@ com("""output paths: a 2-input gate (NAND 1/1, NOR 0.5/2) and three inverters ta
 <= 0.2 ns at ss_cold (pfets 2.6x the nfets); every path has the same four stages,
 so the outputs keep the order of their taps""")
 outs = [
-    ("GAPE", "nand", "D0", f"D{K['k25']}", 2.5,
-     "GAPE = D0 and not D29: high 0 .. 2.5 ns; ~10 drv GAP inputs and wire, 60 fF: last nfet 2.5"),
+    ("GAPE", "nand", "D0", f"D{K['k25']}", 5.0,
+     "GAPE = D0 and not D29: high 0 .. 2.5 ns; 13 drv GAP inputs and 65 fF of wire, 130 fF:\n"
+     "last nfet 5"),
     ("GAPL", "nand", "D2F", "D29F", 7.0,
-     "GAPL = D2F and not D29F: high 0.3 .. 2.5 ns, falls after GAPE; ~35 drv GAP inputs\n"
-     "and wire, 170 fF: last nfet 7"),
-    ("GAPM", "nand", f"D{K['k06']}", "D29F", 2.5,
-     f"GAPM = D{K['k06']} and not D29F: high ~0.8 .. 2.5 ns, falls with GAPL; the main OTA's\n"
-     "feedback (MDAC1's X and Cf switches) opens after MDAC2's bottom plates (GAPL), so the OTA\n"
-     "output does not move while MDAC2 is still connected; ~3 drv GAP inputs, 60 fF: last nfet 2.5"),
+     "GAPL = D2F and not D29F: high 0.3 .. 2.5 ns, falls after GAPE; 20 drv GAP inputs\n"
+     "and 80 fF of wire, 180 fF: last nfet 7"),
+    ("GAPM", "nand", f"D{K['k06']}", f"D{K['k33']}", 5.5,
+     f"GAPM = D{K['k06']} and not D{K['k33']}: high ~0.8 .. 2.8 ns. The main OTA's feedback and\n"
+     "reference connections (MDAC1's X, Cf and Cs reference switches, the Miller pair) open after\n"
+     "MDAC2's bottom plates (GAPL), so OUT does not move while MDAC2 is still connected, and\n"
+     f"close {K['k33'] - K['k25']} stages after them, so that the pre-charged load meets OUT first and the\n"
+     "main OTA starts from its estimate; 16 drv GAP inputs and 60 fF of wire, 140 fF: last nfet 5.5"),
     ("GAPD", "nand", "D2F", f"D{K['k35']}", 2.0,
-     f"GAPD = D2F and not D{K['k35']}: high 0.3 .. 3.5 ns; ~6 drv GAP inputs and wire, 40 fF: last nfet 2"),
+     f"GAPD = D2F and not D{K['k35']}: high 0.3 .. 3.5 ns; 6 drv GAP inputs and 25 fF of wire, 55 fF:\n"
+     "last nfet 2"),
     ("CK", "nand", f"D{K['k09']}", f"D{K['k20']}", 2.5,
      f"CK = D{K['k09']} and not D{K['k20']}: high ~1.0 .. 1.85 ns; ~8 small switch gates, 60 fF: last nfet 2.5"),
     ("CKB", "nor", f"D{K['k08']}", f"D{K['k21']}", 2.5,
@@ -131,7 +136,8 @@ print("""* clkgen: clock phases of Bhapre from the bench's CLK, by inverter dela
 * every edge is a tap of one delay line through the same kind of output path):
 *   GAPE  high 0 .. 2.5 ns        sampling instants (X-side switches, MDAC2 top plate)
 *   GAPL  high 0.3 .. 2.5 ns      every other ending connection; falls after GAPE
-*   GAPM  high 0.8 .. 2.5 ns      the main OTA's feedback (MDAC1 X and Cf), after MDAC2's plates
+*   GAPM  high 0.8 .. 2.8 ns      the main OTA's feedback and references (MDAC1 X, Cf, Cs), opened
+*                                 after MDAC2's plates and closed after the pre-charged load
 *   GAPD  high 0.3 .. 3.5 ns      sum_bank's D-dependent Cref switches
 *   STB   rises 0.5 ns, high half a period: comparator strobe
 *   ORST  high ~1.3 .. 2.0 ns     from GAPM's own output (design review R2)

@@ -14,10 +14,9 @@ import numpy as np
 
 RESET_SLOTS = 3          # slots with RSTN low at the start of every bench
 WARMUP = 6               # technique: slots before the first counted sample
-RESIDUE_WARMUP = 28      # residue: slots before the first counted sample; ota_sum's output common
-                         # mode needs about 18 slots after reset at ss_cold (the residue bench's
-                         # cm_mv, docs/failures.md 33), and with the 16 : 9 : 5 sum bank it still
-                         # moved 1.6-1.7 mV after 20 (docs/failures.md 42)
+RESIDUE_WARMUP = 8       # residue: slots before the first counted sample; RSTN presets both OTAs'
+                         # CMFB charges, and the startup bench shows every residue within 1.2 mV
+                         # from slot 8 (row startup)
 TAIL_SLOTS = 3           # slots after the last sample until its residue is held
 VCM = 0.9
 T_MOVE = 5e-9            # input change after the slot start

@@ -6,11 +6,13 @@ before MDAC2's top plate opens. MDAC2 bank s mod 4 holds it through slot s + 3.
 
   err_mv       max |e - mean(e)| over the counted samples, e = Vres - (2 Vin - D Vref)
   err_held_mv  the same from the charge MDAC2 holds (bottom minus top plate, P minus N)
-  held_diff_mv |err_held_mv - err_mv| (design review R2: within 0.1 mV)
+  held_diff_mv largest per-sample difference between the two errors, each less its mean over
+               the counted samples (design review R2: within 0.1 mV)
   mem_mv_per_v slope of e(s) on the ideal residue of s - 1 (design review R2: < 0.5 mV/V)
   cm_mv        how far either OTA's output common mode at the first counted sample is from
                its value one input period (PERIOD slots) later, after the same inputs: what is
-               left of the start-up (design review R5: rows residue_cm, residue26_cm, <= 1 mV)
+               left of the start-up (design review R5: rows residue_cm, residue26_cm, <= 1 mV);
+               cm_main_mv and cm_sum_mv are the two OTAs' parts of it, with their sign
   d_errors     decisions that differ from the ideal +-Vref/4 thresholds, outside a +-60 mV band
   crossing_missing  thresholds (of the two) next to which the counted samples within 35 mV did
                not give both neighbouring codes (issue 4, case 3: a crossing never exercised
@@ -27,6 +29,17 @@ VREF = 0.6
 PERIOD = len(INPUT_PERIOD)  # slots of the residue case's input period
 CM_LIMIT_MV = 1.0
 NEAR_V = 0.035              # a sample is next to a threshold within this distance
+
+
+def held_difference(e, e_held):
+    """Largest |(e_held - mean) - (e - mean)| over the samples: the residue MDAC2 holds against
+    the one on OUT, sample by sample, each less its own mean (the figures err_mv and err_held_mv
+    remove theirs too)."""
+    e = np.asarray(e, dtype=float)
+    e_held = np.asarray(e_held, dtype=float)
+    if e.size == 0 or e.shape != e_held.shape:
+        raise ValueError("the two error series differ in length or are empty")
+    return float(np.max(np.abs((e_held - e_held.mean()) - (e - e.mean()))))
 
 
 def main():
@@ -68,7 +81,9 @@ def main():
     cm_main = at(t, 0.5 * (w["v(outp)"] + w["v(outn)"]), tr[[k0, k1]])
     ts_end = t0 + (s + 2) * T - 0.1e-9
     cm_sum = at(t, 0.5 * (w["v(xdut.sop)"] + w["v(xdut.son)"]), ts_end[[k0, k1]])
-    cm_mv = 1e3 * max(abs(cm_main[0] - cm_main[1]), abs(cm_sum[0] - cm_sum[1]))
+    cm_main_mv = 1e3 * (cm_main[0] - cm_main[1])
+    cm_sum_mv = 1e3 * (cm_sum[0] - cm_sum[1])
+    cm_mv = max(abs(cm_main_mv), abs(cm_sum_mv))
 
     band = (np.abs(np.abs(vin) - VREF / 4) > 0.06)
     dref = np.where(vin > VREF / 4, 1, np.where(vin < -VREF / 4, -1, 0))
@@ -88,9 +103,11 @@ def main():
     figure("err_mv", err_mv)
     figure("err_mean_mv", ec.mean() * 1e3)
     figure("err_held_mv", err_held_mv)
-    figure("held_diff_mv", abs(err_held_mv - err_mv))
+    figure("held_diff_mv", held_difference(ec, eh) * 1e3)
     figure("mem_mv_per_v", slope)
     figure("cm_mv", cm_mv)
+    figure("cm_main_mv", cm_main_mv)
+    figure("cm_sum_mv", cm_sum_mv)
     figure("cm_main_v", cm_main[0])
     figure("cm_sum_v", cm_sum[0])
     figure("d_errors", d_errors, "{:d}")

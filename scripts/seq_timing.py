@@ -8,7 +8,9 @@ project root, in $SIGNOFF_DIR:
      with the design's loads (DESIGN_EN_FF a drv input): one netlist for every corner;
   2. OpenSTA reads the Liberty pin capacitance on SEQCK, DH and DL (flow/seq/sta.tcl);
   3. ngspice runs flow/seq/windows.sp with the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
-     the seqck and d windows, the edges of SEQCK, DH and DL, a drv cell's EN capacitance;
+     the seqck and d windows, the edges of SEQCK, DH and DL, a drv cell's EN capacitance
+     (the gap nets and SEQCK loaded with their drv inputs and the wire estimates of
+     cells/bhapre.spice);
   4. Icarus runs tests/logic/seq_tb.sv on the synthesised netlist (its self-check must pass)
      and dumps every net's activity (flow/seq/vcd.sv);
   5. OpenSTA again, with those edges and loads: the worst SEQCK-to-q and DH/DL-to-q delays and
@@ -50,6 +52,8 @@ SIZE_TARGET_NS = 1.4
 DESIGN_EN_FF = 2.5
 DESIGN_SLEW_NS = 0.25
 CELL_VERILOG = "sky130A/libs.ref/sky130_fd_sc_hd/verilog"
+GAP_NETS = ("GAPE", "GAPL", "GAPM", "GAPD")
+WIRE_NETS = GAP_NETS + ("SEQCK",)
 
 
 def fail(message):
@@ -116,7 +120,25 @@ def fanout():
     if len(nodes) != 32:
         fail(f"abrout carries {len(nodes)} nodes, not 32")
     counts = {31 - k: ens.get(node, 0) for k, node in enumerate(nodes)}
-    return {g: gaps.get(g, 0) for g in ("GAPE", "GAPL", "GAPM", "GAPD")}, counts, nodes
+    return {g: gaps.get(g, 0) for g in GAP_NETS}, counts, nodes
+
+
+def wires():
+    """Wire estimates (fF) of the gap nets and SEQCK in cells/bhapre.spice: one capacitor
+    to VSS on each, named cw..., until the IP is drawn."""
+    text = (ROOT / "cells/bhapre.spice").read_text()
+    found = {}
+    for line in text.split("\n"):
+        words = line.split()
+        if len(words) == 4 and words[0].lower().startswith("cw") and words[1] in WIRE_NETS:
+            match = re.fullmatch(r"([0-9.]+)f", words[3])
+            if not match or words[2] != "VSS" or words[1] in found:
+                fail(f"wire estimate not as cwNAME NET VSS VALUEf, one a net: {line}")
+            found[words[1]] = float(match[1])
+    missing = [net for net in WIRE_NETS if net not in found]
+    if missing:
+        fail(f"no wire estimate on {', '.join(missing)} in cells/bhapre.spice")
+    return found
 
 
 def main():
@@ -166,12 +188,17 @@ def main():
     for gap, n in gaps.items():
         if n == 0:
             fail(f"no drv on {gap} in cells/bhapre.spice")
-    (work / "seq_loads.spice").write_text(
-        "* loads of flow/seq/windows.sp, written by scripts/seq_timing.py\n"
-        f".param c_seqck={caps['c_seqck_ff']:.4f}f c_dh={caps['c_dh_ff']:.4f}f"
-        f" c_dl={caps['c_dl_ff']:.4f}f\n"
-        f".param n_gape={gaps['GAPE']} n_gapl={gaps['GAPL']} n_gapm={gaps['GAPM']}"
-        f" n_gapd={gaps['GAPD']}\n")
+    wire = wires()
+    loads = ["* loads of flow/seq/windows.sp, written by scripts/seq_timing.py",
+             f".param c_seqck={caps['c_seqck_ff']:.4f}f c_dh={caps['c_dh_ff']:.4f}f"
+             f" c_dl={caps['c_dl_ff']:.4f}f"]
+    # one drv with m = the count on each gap net: as many separate instances (62) made the
+    # windows run about ten times longer for the same load (0.01 ns on the window at tt)
+    loads += [f"xl{gap.lower()} vdd 0 0 {gap.lower()} l{gap.lower()} lb{gap.lower()} drv m={n}"
+              for gap, n in gaps.items()]
+    loads += [f"cw{net.lower()} {net.lower()} 0 {value:g}f" for net, value in wire.items()]
+    (work / "seq_loads.spice").write_text("\n".join(loads) + "\n")
+    print("wire estimates: " + ", ".join(f"{net} {value:g} fF" for net, value in wire.items()))
     deck = (ROOT / "flow/seq/windows.sp").read_text()
     for key, path in (("SIGNOFF_HEADER", header), ("SIGNOFF_NETLIST", netlist)):
         if f".include {key}\n" not in deck:

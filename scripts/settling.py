@@ -40,3 +40,35 @@ def peak_abs(t, y, t_start, t_stop):
     inside = (t > t_start) & (t < t_stop)
     vals = np.concatenate((np.interp([t_start, t_stop], t, y), y[inside]))
     return float(np.max(np.abs(vals)))
+
+
+def pair_transfer(vd, i_a, i_b):
+    """Steered fraction (i_a - i_b) / (i_a + i_b) of a differential pair against its input vd,
+    from a DC sweep. The currents are taken by magnitude, so either sign convention of the
+    simulator's drain current works; vd must rise strictly and the pair must carry current."""
+    vd = np.asarray(vd, dtype=float)
+    a = np.abs(np.asarray(i_a, dtype=float))
+    b = np.abs(np.asarray(i_b, dtype=float))
+    if vd.size < 3 or a.shape != vd.shape or b.shape != vd.shape:
+        raise ValueError("the sweep needs three or more points of vd, i_a and i_b")
+    if np.any(np.diff(vd) <= 0):
+        raise ValueError("the sweep's input does not rise")
+    total = a + b
+    if np.min(total) <= 0:
+        raise ValueError("the pair carries no tail current")
+    return vd, (a - b) / total
+
+
+def steering(t, x, t_start, t_stop, vd, fraction):
+    """Largest |steered fraction| of the pair over [t_start, t_stop] while its input is x(t),
+    read off the pair's DC transfer (vd, fraction) from pair_transfer. An input beyond the
+    swept range fails, since the fraction there is not known."""
+    t = np.asarray(t, dtype=float)
+    x = np.asarray(x, dtype=float)
+    if not (t[0] <= t_start < t_stop <= t[-1]):
+        raise ValueError("window outside the waveform")
+    inside = (t > t_start) & (t < t_stop)
+    xw = np.interp(np.concatenate(([t_start], t[inside], [t_stop])), t, x)
+    if xw.min() < vd[0] or xw.max() > vd[-1]:
+        raise ValueError("input outside the pair's swept range")
+    return float(np.max(np.abs(np.interp(xw, vd, fraction))))

@@ -9,10 +9,9 @@ The input repeats a period of PERIOD samples, so samples PERIOD apart follow the
 The sequencer registers PCEN at the slot boundary (logic/seq.sv). PCEN is registered low from slot
 PCOFF and high again from slot PCON: ota_sum stays powered until PCEN has been low at six slot
 boundaries (it is off in slot PCOFF + 5 only, where the bus is reset to VCM: sample PCOFF + 4),
-and is woken in slot PCON, from where it drives the bus again (sample PCON - 1 is the first that
-a waking ota_sum pre-charges). Samples up to PCOFF + 2 count as pre-charged before PCEN falls,
-and from PCON + 3 after it returns: four slots after the wake-up, the lead that logic/seq.sv's
-comment gives ota_sum (PCEN_LEAD).
+and is woken in slot PCON, from where it drives the bus again: sample PCON - 1 is the first that
+a waking ota_sum pre-charges, and the first counted after PCEN's return. Samples up to
+PCOFF + 3 count as pre-charged before PCEN falls.
 
 After the RSTN release (samples 0 .. PCOFF + 2):
   cm_main_mv     main OTA's output common mode at the residue instant of the first counted sample
@@ -23,11 +22,11 @@ After the RSTN release (samples 0 .. PCOFF + 2):
                  with D the circuit's own decision, less the settled mean, is within ERR_LIMIT_MV
                  through the last sample of the phase (PCOFF + 2 + 1 if none is)
   err_mv         max |e - mean| over the counted samples (WARMUP .. PCOFF + 2)
-After PCEN's return (samples PCON - 1 .. NSLOTS - 1), the same with the suffix _pcen: the first
-counted sample is PCON + 3, and first_ok_pcen_slot counts from slot PCON (so -1 is the sample
-that ota_sum transfers in its wake-up slot).
-The settled mean is that of e over the last period before PCEN falls (samples PCOFF - 1 ..
-PCOFF + 2). Run: python3 scripts/startup_post.py [RUN_FOLDER] (default $SIGNOFF_DIR).
+After PCEN's return (samples PCON - 1 .. NSLOTS - 1), the same with the suffix _pcen, and
+first_ok_pcen_slot counts from slot PCON (so -1 is the sample that ota_sum transfers in its
+wake-up slot).
+The settled mean is that of e over the last period before PCEN falls (samples PCOFF ..
+PCOFF + 3). Run: python3 scripts/startup_post.py [RUN_FOLDER] (default $SIGNOFF_DIR).
 """
 import numpy as np
 
@@ -38,7 +37,7 @@ PERIOD = 4               # samples of the bench's input period (benches/startup.
 WARMUP = 8               # samples after the RSTN release before the first counted one: the
                          # residue bench's warm-up that this bench justifies (6 left ota_sum's
                          # output common mode 2.1 and 1.6 mV off at ss_cold and ff_hot)
-PCEN_LEAD = 4            # slots from ota_sum's wake-up to the first sample counted again
+HOLD_SLOTS = 5           # slots that ota_sum keeps pre-charging after PCEN is registered low
 ERR_LIMIT_MV = 1.2       # the residue_error row
 
 
@@ -59,9 +58,9 @@ def main():
     pcon = int(round(echoed(rd, "pcon")))
     t = w["time"]
     t0 = rslots * T
-    a_last = pcoff + PCEN_LEAD - 2          # last pre-charged sample before PCEN falls
+    a_last = pcoff + HOLD_SLOTS - 2         # last pre-charged sample before PCEN falls
     b_first = pcon - 1                      # first sample a waking ota_sum pre-charges
-    b_count = pcon + PCEN_LEAD - 1          # first sample in pre-charge mode again
+    b_count = b_first                       # and the first counted after PCEN's return
     if WARMUP > a_last or b_count + PERIOD > n - 1 or a_last - PERIOD + 1 < 0:
         raise SystemExit(f"the sequence ({n} samples, PCEN off {pcoff}, on {pcon}) is too short "
                          f"for a warm-up of {WARMUP} and a period of {PERIOD}")
@@ -101,7 +100,7 @@ def main():
     figure("first_ok_pcen_slot", first_ok(e0[b_first:] * 1e3, b_first) - pcon, "{:d}")
     figure("err_pcen_mv", np.max(np.abs(e0[k0:])) * 1e3)
     # ota_sum must have been off for the transfer of sample PCOFF + 4 only (slot PCOFF + 5)
-    off = pcoff + 4
+    off = pcoff + HOLD_SLOTS - 1
     if not (pdn[off] > half and pdn[:off].max() < half and pdn[off + 1:].max() < half):
         raise SystemExit("ota_sum's power-down did not follow PCEN as logic/seq.sv describes")
 

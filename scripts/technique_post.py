@@ -9,13 +9,18 @@ falling through VDD/2) and ends at the end of the slot.
               value at the end of the slot
   sum_err_mv  largest |SO - (K_IN Vin - K_REF D Vref)| at the end of the pre-charge slot (s + 1),
               the target of cells/sum_bank.spice (Cin / Csum = 3.2, Cref / Csum = 1.8)
+  steer_pct   largest share of ota_main's input-pair tail current steered to one side in the
+              first 5 ns of each evaluation (0 balanced, 100 all of it): XP - XN read through
+              the pair's transfer, which the bench sweeps slowly on a lone ota_main with its
+              own bias cell at the same corner (pair_vd, pair_id_p, pair_id_n); a quasi-static
+              estimate of how far the first stage leaves its linear range
   speedup_pct how much shorter settle_ns is than reset_settle_ns
 """
 import numpy as np
 
 from benchdata import at, decision, echoed, figure, read_wrdata, require_gate_monitor, run_dir
 from make_cases import RESET_SLOTS, TAIL_SLOTS, WARMUP
-from settling import peak_abs, settling_time
+from settling import pair_transfer, peak_abs, settling_time, steering
 
 VREF = 0.6
 TOL = 1.2e-3
@@ -33,14 +38,14 @@ def gap_end(t, gapl, t_from, half):
     return t[k] + (t[k + 1] - t[k]) * (gapl[k] - half) / (gapl[k] - gapl[k + 1])
 
 
-def figures(w, T, n, first_slot):
+def figures(w, T, n, first_slot, pair):
     t = w["time"]
     half = 0.5 * np.max(w["v(xdut.gapl)"])
     t0 = first_slot * T
     x = w["v(xdut.xp)"] - w["v(xdut.xn)"]
     out = w["v(outp)"] - w["v(outn)"]
     so = w["v(xdut.sop)"] - w["v(xdut.son)"]
-    steps, peaks, settles, sum_errs = [], [], [], []
+    steps, peaks, settles, sum_errs, steers = [], [], [], [], []
     for s in range(WARMUP, n):
         ts = t0 + (s + 2) * T
         te = gap_end(t, w["v(xdut.gapl)"], ts, half)
@@ -48,13 +53,14 @@ def figures(w, T, n, first_slot):
         steps.append(peak_abs(t, x, te, te + 2e-9))
         peaks.append(peak_abs(t, x, te, te + 5e-9))
         settles.append(settling_time(t, out, te, tend, TOL))
+        steers.append(steering(t, x, te, te + 5e-9, *pair))
         # the pre-charge target of sample s, with the decision the circuit took
         vin = at(t, w["v(vsp)"] - w["v(vsn)"], t0 + (s + 1) * T - 1e-9)
         tp = t0 + (s + 2) * T - 0.1e-9
         d = int(decision(at(t, w["v(xdut.dh)"], tp), at(t, w["v(xdut.dl)"], tp), half))
         sum_errs.append(abs(at(t, so, tp) - (K_IN * vin - K_REF * d * VREF)))
     return (1e3 * max(steps), 1e3 * max(peaks), 1e9 * max(settles), 1e3 * max(sum_errs),
-            steps, settles)
+            steps, settles, 100 * max(steers))
 
 
 def main():
@@ -63,8 +69,11 @@ def main():
     T = echoed(rd, "tslot")
     n = int(round(echoed(rd, "nslots")))
     w = read_wrdata(rd / "technique.dat")
-    pc = figures(w, T, n, RESET_SLOTS)
-    rs = figures(w, T, n, 2 * RESET_SLOTS + n + TAIL_SLOTS)
+    # the ramp's input at the simulator's time points, less repeated points
+    vd, first = np.unique(w["pair_vd"], return_index=True)
+    pair = pair_transfer(vd, w["pair_id_p"][first], w["pair_id_n"][first])
+    pc = figures(w, T, n, RESET_SLOTS, pair)
+    rs = figures(w, T, n, 2 * RESET_SLOTS + n + TAIL_SLOTS, pair)
     for k, (a, b, c, d) in enumerate(zip(pc[4], pc[5], rs[4], rs[5])):
         print(f"# sample {k + WARMUP:2d}  step {a*1e3:7.2f} mV  settle {b*1e9:6.2f} ns"
               f"   reset: step {c*1e3:7.2f} mV  settle {d*1e9:6.2f} ns")
@@ -72,9 +81,11 @@ def main():
     figure("peak_mv", pc[1])
     figure("settle_ns", pc[2])
     figure("sum_err_mv", pc[3])
+    figure("steer_pct", pc[6])
     figure("reset_step_mv", rs[0])
     figure("reset_peak_mv", rs[1])
     figure("reset_settle_ns", rs[2])
+    figure("reset_steer_pct", rs[6])
     figure("speedup_pct", 100.0 * (rs[2] - pc[2]) / rs[2])
 
 

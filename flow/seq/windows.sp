@@ -17,11 +17,12 @@ seq_timing windows: the sequencer's time budgets from clkgen, the ladder and bot
 * the low one (TP = T3, TN = T5, -150 mV) on one differential input at 0.9 V common mode
 * through 50 Ohm a side (as benches/comparator.sp), strobed by clkgen's STB.
 * Loads: every GAP output carries the drv GAP inputs that cells/bhapre.spice hangs on it (one
-* drv instance with m = that count), with EN = 0: the NOR's output A then stays low, so the
-* GAP input carries no Miller charge from A, the lighter load; the gaps end earlier and the
-* window is the shorter one. SEQCK, DH and DL carry the Liberty
-* pin capacitance of the sequencer's inputs on them (from OpenSTA, on the synthesised netlist).
-* ORST, CK, CKB carry clkgen's own load estimates (60 fF); they set no window.
+* drv instance with m = that count), with EN = 0: the NOR's output A then stays low, so the GAP input carries no
+* Miller charge from A, the lighter load; the gaps end earlier and the window is the shorter
+* one. GAPE, GAPL, GAPM, GAPD and SEQCK also carry the wire estimates of cells/bhapre.spice.
+* SEQCK, DH and DL carry the Liberty pin capacitance of the sequencer's inputs on them (from
+* OpenSTA, on the synthesised netlist). ORST, CK, CKB carry clkgen's own load estimates (60 fF);
+* they set no window.
 *
 * Decisions, with 2 mV of overdrive beyond the threshold as this corner's circuit has it
 * (the trip points are found first by bisection on the same circuit, one strobe a run), so the
@@ -35,7 +36,8 @@ seq_timing windows: the sequencer's time budgets from clkgen, the ladder and bot
 
 .include SIGNOFF_HEADER
 .include SIGNOFF_NETLIST
-* seq_loads.spice: .param c_seqck c_dh c_dl (capacitances) and n_gape n_gapl n_gapm n_gapd (drv counts)
+* seq_loads.spice: .param c_seqck c_dh c_dl (pin capacitances), the drv loads and the wire
+* estimates of the gap nets and SEQCK
 .include seq_loads.spice
 
 VDD vdd 0 {vdd}
@@ -45,10 +47,6 @@ VREFN refn 0 0.6
 VCLK clk 0 pulse(0 {vdd} 5n 50p 50p 24.95n 50n)
 
 xclk vdd 0 clk gape gapl gapm gapd orst stb seqck ck ckb clkgen
-xlgape vdd 0 0 gape lg1 lgb1 drv m={n_gape}
-xlgapl vdd 0 0 gapl lg2 lgb2 drv m={n_gapl}
-xlgapm vdd 0 0 gapm lg3 lgb3 drv m={n_gapm}
-xlgapd vdd 0 0 gapd lg4 lgb4 drv m={n_gapd}
 CLORST orst 0 60f
 CLCK ck 0 60f
 CLCKB ckb 0 60f

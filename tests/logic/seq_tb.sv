@@ -41,7 +41,7 @@ module seq_tb;
     logic [3:0] p2, pt, ps, po;
     logic rs, pdn, d1h, d1l;
     logic [1:0] de, dn;
-    logic pre, on;
+    logic on;
     {s1, ep, em, ez, si, tp, tm, tz, p2, pt, rs, pdn, d1h, d1l} = q;
     for (int k = 0; k < 3; k++) begin
       sx[k] = s1[k];
@@ -58,7 +58,6 @@ module seq_tb;
     end
     de  = (s >= 2) ? dec[s - 2] : 2'b01;
     dn  = (s >= 1) ? dec[s - 1] : 2'b01;
-    pre = (s >= 4) ? pcs[s - 4] : 1'b0;
     on  = 0;
     for (int k = 0; k <= 5; k++) if (s - k >= 0 && pcs[s - k]) on = 1;
     for (int k = 0; k < 3; k++) begin
@@ -89,9 +88,11 @@ module seq_tb;
       // a bank is never the pre-charged one and the OTA's load at once
       expect_bit("ps&po", b, ps[b] & po[b], 1'b0);
     end
-    expect_bit("rs", 0, rs, !pre && !on);
+    // ota_sum drives the bus whenever it is powered, from its wake-up slot on; the bus is reset
+    // to VCM in every other slot, never against a powered ota_sum
+    expect_bit("rs", 0, rs, !on);
     expect_bit("pdn", 0, pdn, !on);
-    expect_bit("pre-charge needs ota_sum", 0, pre && pdn, 1'b0);
+    expect_bit("bus reset against ota_sum", 0, rs && !pdn, 1'b0);
     expect_bit("d1h", 0, d1h, de[1]);
     expect_bit("d1l", 0, d1l, de[0]);
   endtask

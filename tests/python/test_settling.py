@@ -8,7 +8,7 @@ import pytest
 from scipy.special import lambertw
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[2] / "scripts"))
-from settling import peak_abs, settling_time  # noqa: E402
+from settling import pair_transfer, peak_abs, settling_time, steering  # noqa: E402
 
 
 @pytest.mark.parametrize("tau,tol", [(1e-9, 1e-3), (3.3e-9, 1.2e-3), (0.5e-9, 1e-5)])
@@ -72,3 +72,65 @@ def test_window_outside_raises():
     t = np.linspace(0, 1, 11)
     with pytest.raises(ValueError):
         settling_time(t, t, -1.0, 0.5, 0.1)
+
+
+def square_law_pair(vd, vov, tail):
+    # steered current of a square-law pair: dI / I = (v / Vov) sqrt(1 - (v / 2 Vov)^2), all of
+    # it on one side from v = sqrt(2) Vov
+    x = np.clip(vd / vov, -np.sqrt(2), np.sqrt(2))
+    di = tail * x * np.sqrt(1 - (x / 2) ** 2)
+    return (tail + di) / 2, (tail - di) / 2
+
+
+def test_steering_of_a_square_law_pair():
+    vov, tail = 0.1, 35e-6
+    sweep = np.linspace(-0.3, 0.3, 601)
+    vd, fraction = pair_transfer(sweep, *square_law_pair(sweep, vov, tail))
+    t = np.linspace(0, 10e-9, 1001)
+    x = 0.12 * np.exp(-t / 2e-9)
+    x1 = 0.12 * np.exp(-0.5) / vov
+    got = steering(t, x, 1e-9, 6e-9, vd, fraction)
+    assert got == pytest.approx(x1 * np.sqrt(1 - (x1 / 2) ** 2), rel=1e-4)
+    # a negative input steers the other way by as much
+    assert steering(t, -x, 1e-9, 6e-9, vd, fraction) == pytest.approx(got, rel=1e-6)
+    # past sqrt(2) Vov the whole tail is on one side
+    assert steering(t, 0.25 + 0 * t, 0.0, 1e-9, vd, fraction) == pytest.approx(1.0)
+
+
+def test_steering_picks_the_worst_in_either_order():
+    sweep = np.linspace(-0.3, 0.3, 601)
+    vd, fraction = pair_transfer(sweep, *square_law_pair(sweep, 0.1, 35e-6))
+    t = np.linspace(0, 4e-9, 401)
+    small, large = 0.02, -0.08
+    first = np.where(t < 2e-9, small, large)
+    second = np.where(t < 2e-9, large, small)
+    want = 0.8 * np.sqrt(1 - 0.4 ** 2)
+    assert steering(t, first, 0.0, 4e-9, vd, fraction) == pytest.approx(want, rel=1e-3)
+    assert steering(t, second, 0.0, 4e-9, vd, fraction) == pytest.approx(want, rel=1e-3)
+    # only the window counts
+    assert steering(t, first, 0.0, 1.9e-9, vd, fraction) == pytest.approx(0.2 * np.sqrt(0.99), rel=1e-3)
+
+
+def test_pair_transfer_takes_either_current_sign():
+    sweep = np.linspace(-0.2, 0.2, 41)
+    i_a, i_b = square_law_pair(sweep, 0.1, 35e-6)
+    _, f_pos = pair_transfer(sweep, i_a, i_b)
+    _, f_neg = pair_transfer(sweep, -i_a, -i_b)
+    assert np.allclose(f_pos, f_neg)
+    assert f_pos[-1] == pytest.approx(1.0) and f_pos[0] == pytest.approx(-1.0)
+
+
+def test_steering_without_a_usable_transfer_fails():
+    sweep = np.linspace(-0.1, 0.1, 21)
+    with pytest.raises(ValueError):
+        pair_transfer(sweep, 0 * sweep, 0 * sweep)
+    with pytest.raises(ValueError):
+        pair_transfer(sweep[::-1], sweep + 1, sweep + 1)
+    with pytest.raises(ValueError):
+        pair_transfer(sweep[:2], sweep[:2] + 1, sweep[:2] + 1)
+    vd, fraction = pair_transfer(sweep, *square_law_pair(sweep, 0.1, 35e-6))
+    t = np.linspace(0, 1, 11)
+    with pytest.raises(ValueError):
+        steering(t, 0.15 + 0 * t, 0.1, 0.5, vd, fraction)
+    with pytest.raises(ValueError):
+        steering(t, 0 * t, 0.5, 2.0, vd, fraction)

@@ -242,3 +242,99 @@ still missed after three recorded attempts says so.
     over the samples at tt). Not fixed: the input period should be a multiple of 12 (the
     rotations of 3, 4 and 2), or the check should compare samples of the same bank; the row is
     pending.
+44. **Two planted faults were never caught, and the pending list blamed signoff for it (design
+    review L1).** Cause: comparator.sp, offset.sp and loop.sp ended with `quit 1` on a dead latch
+    or a bad operating point, and a deck that exits non-zero is a crash to signoff, never a
+    catch; the `tool:` reasons were not true. Fix: each bench prints why and a 0/1 figure
+    (comparator.cmp_ok, offset.op_ok, loop.op_ok) that a row bounds (comparator_ok, offset_op,
+    loop_op at least 1), and exits 0. The comparator faults are judged on short rows, one
+    nominal run a corner, not on the 200-run mismatch rows: the dead latch fails comparator_ok
+    (cmp_ok = 0 at tt, a patched copy) and the 130 mV threshold shift fails
+    comparator_low_nominal (lo_err_mv 131.8 mV against +-12 mV, hi_err_mv 126.0). The lines
+    the bench prints on a failed decision no longer start with "error:", which signoff reads as
+    an ngspice error that voids the run.
+45. **The first drawn core lost 28 % of its gain (core_gain bench on the extraction, tt: gain
+    1.437, schematic 1.9994).** Cause: the reset logic (RST, the NOR and the EQ inverter) sat in
+    the bias section of the layout, so EQ and EQB ran about 400 um along the channel beside each
+    other (about 40 fF between them). EQ fell about 2 ns late, and the X short was still on when
+    X met the bank. Fix: the logic is placed beside XEX, XEM and XEON; EQ is then low 0.2 ns
+    before EV rises, and the gain error is 0.54 % on the bench as it was.
+46. **The core_gain bench read 0.54 % at tt on the extraction with the logic moved.** Cause: the
+    OTA inputs float until the bank first connects, and sit near 0 V after power-up, so the first
+    evaluation started 60 mV low in common mode with a charge that the running ADC never sees.
+    Fix: the bench runs three evaluations of the bank and measures the last two (0.055 % at tt).
+47. **The drawn core had an output offset of -3.75 mV (core_gain on the extraction, tt; 0 on the
+    schematic).** Cause: XEX's gate strap ran beside its XN strap only, so XN saw 0.95 fF to EQ
+    against 0.10 fF on XP, and EQ's fall left about 1.5 fC more on XN. Extending every gate bar
+    past the last strap did not change that coupling. Fix: XEX is drawn as two mirrored halves
+    (1.07 and 1.06 fF). The offset is -1.35 mV at tt (-1.32 and -1.31 mV on banks 1 and 2), gain
+    error 0.023 %; what remains follows EV and SX of the bank (about 0.24 fF more on one side).
+48. **ota_sum missed R10 at the sum bank's true extremes (ota_sum block bench at +-0.84 V and
+    +-0.792 V, Miller-pair plate loads added: sat_margin_mv 39.8 at ss_hot and 40.6 at ff_hot,
+    err40_pct 5.66 % at ss_cold and 3.86 % at ss_hot).** Causes: at ss_hot the PMOS cascodes
+    XM5/XM6 had 40 mV at 1.32 V while the loads kept 99 mV; at ff_hot the NMOS cascodes XM3/XM4
+    had 41 mV at 0.48 V, because the input pair's Vds came from an IR drop alone and spread
+    0.11-0.19 V over the corners; at ss_cold the bias current is 2/3 of tt, and the output
+    settled with a 13 ns time constant after slewing, and the L = 0.15 input pair (gm ro about
+    11) limited the gain. Attempts: lower densities with the IR drop cut by 10 %
+    starved the input pair at ss_cold (33 mV); LVT cascodes at L = 0.8 did not lower their gds.
+    Fix: tail 330 uA nominal at a third of the density, every branch at lower density, LVT NMOS
+    cascodes biased from a standard-Vt replica (the input pair's Vds is then mostly their Vt
+    difference, 0.14-0.19 V), input pair L = 0.25 (a0_db 63.5 at ss_cold against 58.5 with L = 0.15). Block
+    bench: sat_margin_mv 67.2 / 65.3 / 60.0 / 57.6 and err40_pct 1.15 / 2.37 / 2.21 / 1.09 % at
+    tt / ss_cold / ss_hot / ff_hot; ota_sum draws 327 uA at tt instead of 231.
+49. **The loop and noise benches read nodes inside mdac1_core and ota_main's probe sources.**
+    Cause: the core is now drawn and its benches simulate the flat extraction, and ota_main lost
+    VCMP/ICMP and VCFP/ICFP. Fix: both benches hold ota_main, the three mdac1_banks and the four
+    Miller pairs as their own children, wired as the core wires them, with the Tian probes
+    between ota_main's new port pairs (CTL/CTLS, VCFG/VCF) and at X, and the core's estimated
+    wire loads at their own instance names. The evaluating bank is now one of the three (the
+    old bench carried a fourth).
+50. **loop_no_dc_path patched a bench, not a circuit (design review L1, lesser).** Fix: the planted
+    loop fault is a circuit slip, every Miller pair's output-side switches wired to the opposite
+    output (tests/faults/miller_pair_crossed.patch): pm_deg -22.0 / -25.5 / -21.8 / -20.0 deg at
+    tt / ss_cold / ss_hot / ff_hot (loop bench, a patched copy), against 68.8 / 72.2 / 71.6 /
+    66.9 without it.
+51. **ota_sum's output common mode collapsed after wake-up from PDN (block bench with PDN released
+    at 51 ns, a variant outside the tree: SO CM 0.08-0.2 V for three slots, then 1.19 V and a
+    decay of about 0.7 a slot; residue at tt on the schematic core: cm_sum_mv 56.8 mV; the
+    committed cell did the same for one slot, 0.158 V, then 0.999 V falling to 0.927 V).** Cause:
+    the tail gates (~2.6 pF) were charged by 10 uA, and the PMOS cascode gates (~2.5 pF, at VDD in
+    PDN) only started to fall once the tail gate was up and took ~200 ns at 10 uA; the tail pulled
+    both outputs down meanwhile, and the SC CMFB charge was wrecked. Fix: 40 uA in the tail
+    reference, 60 uA in the cascode bias branch, refresh capacitors of 150 fF, and the preset held
+    50 ns after PDN falls (PDND). The same variant then gives 0.876, 0.892, 0.911, 0.915 ... 0.920 V
+    at tt, so some drift is left. Block bench as in the tree: sat_margin_mv 68.2 / 69.9 / 55.6 /
+    58.3, err40_pct 1.24 / 2.81 / 2.54 / 1.08 at tt / ss_cold / ss_hot / ff_hot. Not mended yet,
+    at the crossings of benches/crossings.toml: ota_sum_saturation -14.7 mV at ff_hot_lowvdd
+    (PMOS cascode at 1.32 V: the IR drop that sets the loads' Vds grows with the fast, hot bias
+    current), 30.0 at ff_hot_highrc, 33.9 at ff_cold (tail); loop_sum op_ok 0 at ff_cold (output
+    CM 51 mV above VCM, the CMFB's static offset).
+52. **ORST did not equalize the drawn core (residue bench at tt on the extraction: err_mv 6.96,
+    memory slope -7.9 mV/V, against 0.32 and -0.04 on the schematic core).** Cause: the NOR that
+    makes EQB pulled down with a 0.42/0.15 NMOS into about 100 fF (56 fF of wire, 14 fF of it to
+    RSTN along a shared run, and the gates of XEOP and the V1 dummies). In the 0.7 ns ORST pulse
+    EQ peaked at 0.49 V and EQB fell only to 0.67 V (core_gain set-up with a 0.7 ns ORST, tt), so
+    OUT kept 196 mV of the last residue and X kept 4.5 mV. The core_gain bench missed it because
+    its ORST is about 50 ns wide. With the logic alone made stronger, EQ swung fully but X still
+    kept 1.3 mV and OUT 127 mV at ss_cold: XEX (1 um) was too narrow, and at OUT's gap level
+    (about 1.0 V) the LVT NMOS of the output short has about 0.2 V of overdrive at ss_cold.
+    Fix: NOR 10/0.15 (PMOS) and 4/0.15 (NMOS), EQ inverter 6/3, XEX 3 um, XEON 9/0.15 and
+    XEOP 18/0.35, and XEOP and the dummies placed beside the logic so that EQB is 40 fF. Same
+    set-up on the new extraction: in the pulse OUT goes from 210 to 11.5 mV at tt and from 205 to
+    51 mV at ss_cold, X from 4.5 mV to 0.06 / 0.10 mV, V1 from 2.3 / 3.6 mV to 0.2 / 0.3 mV. EQ
+    rises 0.21 ns after ORST and falls 0.24 ns after it. core_gain on the extraction: 0.0099 /
+    0.0006 / 0.035 % at tt / ss_cold / ff_hot. Residue bench at tt on this extraction: OUT
+    now falls from about 640 mV to 34-44 mV within the gap, but err_mv is still 7.18, the memory
+    slope -6.70 mV/V and held_diff_mv 0.207. The missing equalization was real, but it is not the
+    main cause of the error. The evaluation has settled by 40 ns, so the error is charge that
+    follows the previous residue, and it is still open.
+53. **Moving OUTP/OUTN to the bottom of the channel cut their wiring from 531 to 240 fF a side, but
+    core_gain on the extraction rose to 0.456 % at tt and 0.416 % at ss_cold.** The OUT straps
+    had been about 59 um long each (47 a side), and with the tracks at the bottom they were about
+    4 um. With VSS kept at the top the gain error was still 0.425 %, so the track move is the
+    cause. The likely path is the idle banks, whose switches are all open in that bench: their
+    plates float and couple the input to X, and the 21 fF from each Cf bottom plate to OUT, which
+    the move removed, had balanced that path. This was not confirmed. The move was reverted, and
+    OUT's wiring stays at about 500 fF a side. Only the CMFB capacitors were moved over the OTA
+    section, which shortens OUT's span by about 150 um.
