@@ -6,7 +6,7 @@
 * the CLK rise that ends slot s and its residue is on OUTP - OUTN at the end of slot s + 2.
 * The post script (scripts/residue_post.py) computes the figures from residue.dat.
 
-* largest time step of the transient; 1 ns moved figures beyond a few uV (docs/failures.md),
+* largest time step of the transient; 1 ns moved figures beyond a few uV (docs/failures.md 56),
 * and `signoff sim ... --at tstep_max=1n` repeats that trial
 .param tstep_max=0.2n
 .csparam tslot={tslot}

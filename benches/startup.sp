@@ -21,7 +21,7 @@ Bhapre startup bench: VDD ramp, RSTN release, PCEN toggled mid-sequence (design 
 * PCEN registered low from slot pcoff, high again from slot pcon
 .param pcoff=8
 .param pcon=14
-* largest time step of the transient; 1 ns moved figures beyond a few uV (docs/failures.md),
+* largest time step of the transient; 1 ns moved figures beyond a few uV (docs/failures.md 56),
 * and `signoff sim ... --at tstep_max=1n` repeats that trial
 .param tstep_max=0.2n
 .csparam tslot={tslot}

@@ -14,7 +14,7 @@ Bhapre technique bench: the main OTA's input step with the pre-charged load and 
 .model bhapre_seq d_cosim simulation="ivlng" sim_args=["$ROOT/build/seq.vvp"] delay=0.1n
 .param tslot=50n
 .param nslots=18
-* largest time step of the transient; 1 ns moved figures beyond a few uV (docs/failures.md),
+* largest time step of the transient; 1 ns moved figures beyond a few uV (docs/failures.md 56),
 * and `signoff sim ... --at tstep_max=1n` repeats that trial
 .param tstep_max=0.2n
 .include $ROOT/tests/cases/technique_input.sp

@@ -43,7 +43,7 @@ run that made it; the design failures met on the way are in docs/failures.md.
      - ota_main's Cc is four switched pairs (cells/miller_pair.spice), each pre-charged with
        its MDAC2 bank and connected while that bank is the load. MDAC1's feedback, Cf and
        reference switches close on GAPM, four delay stages after the pre-charged load meets OUT
-       (docs/failures.md 45).
+       (docs/failures.md 54).
      - Technique bench at every corner: step_mv, peak_mv (first 5 ns) and steer_pct.
    * - R4
      - Standard-Vt switches at mid-rail: 12.6 kOhm at ss_cold.
@@ -110,8 +110,9 @@ run that made it; the design failures met on the way are in docs/failures.md.
      - The core is one drawn cell, mdac1_core (ota_main, three banks, four Miller pairs),
        named by the residue rows; its layout key in signoff/bhapre.toml makes every bench that
        holds it simulate its extraction.
-     - signoff/mdac1_core.toml (drc, lvs, pex, row core_gain_error); residue_error and
-       function_tt on the extraction.
+     - signoff/mdac1_core.toml (drc, lvs, pex, row core_gain_error, layout fault
+       core_cf_miswired); residue_error and function_tt on the extraction, where a coupling
+       inside the core still misses them (docs/failures.md 57, signoff/pending).
    * - P3
      - Samples at +-149 / +-151 mV may never cross a code, so a ratio error on D = +-1 goes
        unseen.
@@ -132,9 +133,9 @@ run that made it; the design failures met on the way are in docs/failures.md.
    * - L2
      - residue_cm 2.69 mV at tt after 28 warm-up slots, 0.04 mV after 20.
      - B
-     - See docs/failures.md 46: the slow charge found, preset by RSTN, warm-up 8 slots.
-     - residue_cm at every corner with an 8-slot warm-up; cm_main_mv and cm_sum_mv printed
-       apart.
+     - The slow charge is ota_sum's CMFB node SVC, preset by RSTN 13 mV off its balance point (docs/failures.md 55); ota_main's CM is settled by sample 8. The warm-up is 8 slots; the preset level is still to be moved, so residue_cm is pending.
+     - A 64-sample run at tt (samples 8, 24, 40, 56); residue_cm with an 8-slot warm-up, cm_main_mv
+       and cm_sum_mv printed apart.
    * - L3
      - ota_sum tested at +-0.78 V while the bank asks +-0.84 V and 0.792 V at an early trip.
      - B

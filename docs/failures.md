@@ -338,3 +338,100 @@ still missed after three recorded attempts says so.
     the move removed, had balanced that path. This was not confirmed. The move was reverted, and
     OUT's wiring stays at about 500 fF a side. Only the CMFB capacitors were moved over the OTA
     section, which shortens OUT's span by about 150 um.
+54. **input_step met by connecting the pre-charged load ahead of MDAC1's feedback, references
+    and Miller pair (design review R1, R3; attempt 7 after notes 32 and 36).** Cause of the
+    spike left by attempt 6: the pre-charged MDAC2 bank (PO, on GAPL), MDAC1's Cs reference
+    switches (EP, EM, EZ, on GAPL), Cf and the X switches (EV) and the Miller pair (on GAPM, which
+    fell with GAPL) all closed within the same 0.2 ns. OUT started from the level ORST had left
+    (zero differential) and was held there by its own capacitance until the load's charge had
+    come through the PO switches, while the Cs plates were already reaching the references and
+    Cf's plate was meeting that unsettled OUT. For those 0.2 ns the X node carried the reference
+    step and Cf's charge against an OUT that was still near zero, which is the 130-190 mV spike.
+    Fix: the reference switches of MDAC1 moved from GAPL to GAPM, and GAPM now falls at clkgen's
+    chain node D33, four stages (about 0.3 ns at tt) after GAPL (scripts/gen_clkgen.py,
+    cells/clkgen.spice, cells/bhapre.spice). In those 0.3 ns the load shares its charge with OUT
+    alone, while X floats at the level ORST left, so the main OTA has no input and its output
+    does not move. When Cf, the Cs references and the Miller pair connect, OUT already holds the
+    estimate, and X moves only by what the estimate leaves. The final charge balance is the same
+    in either order; only the transient changes. The gap signals' drivers were resized for the
+    wire loads now on them (GAPE last nfet 5, GAPM 5.5), and the gate-order monitor also checks
+    that the reference gates open after MDAC2's bottom plates.
+    Figures (technique bench, schematic core with the ota_sum of the last commit, tstep_max
+    0.2 ns, the working tree at 17:38):
+
+    | figure | tt | ss_cold | ss_hot | ff_hot |
+    |---|---|---|---|---|
+    | step_mv (<= 80) | 40.6 | 36.2 | 34.5 | 37.8 |
+    | peak_mv | 41.9 | 40.9 | 40.1 | 38.3 |
+    | steer_pct | 18.6 | 24.4 | 17.8 | 13.3 |
+    | settle_ns | 13.7 | 15.8 | 16.9 | 11.3 |
+    | reset_step_mv | 229.5 | 238.1 | 232.3 | 222.6 |
+    | reset_settle_ns | 14.5 | 18.7 | 18.8 | 11.4 |
+    | speedup_pct | 5.7 | 15.8 | 10.2 | 0.5 |
+
+    gate_overlap and gate_order were 0 at every corner. The reset variant settles faster as well
+    (14.5 ns at tt against 23.0 in the last sign-off run, with other cell changes in between), so
+    the stretch row settle_speedup (>= 20 % at tt) is now missed (5.7 %). The ota_sum of 18:19
+    raised step_mv to 97.6 mV at tt through its wake-up (note 51); with the cell of 19:15 the
+    technique bench at tt (schematic core) gives 43.4 mV, steer_pct 23.1, speedup_pct 6.7.
+
+55. **residue_cm: ota_sum's CMFB charge is preset to the wrong level, and the CM figures move
+    with the time-step control (design review R5, L2).** One long residue run at tt (schematic
+    core, warm-up 8, 64 samples, the retuned ota_sum of 18:19, default reltol) shows, at samples
+    8, 24, 40 and 56 (the same inputs before each): ota_main's output CM at the residue instant
+    +0.00, +0.05, +0.08, +0.08 mV, settled; ota_sum's output CM at the end of its transfer
+    0.9696, 0.9128, 0.9131, 0.9131 V. From sample 8 on ota_sum's CM falls by about 0.7 a slot
+    (0.970, 0.952, 0.941, 0.933, 0.926 V ...). The slow charge is ota_sum's CMFB node (SVC, the
+    load gates and sense node): RSTN presets it to IBS (0.7947 V), while it settles at 0.8079 V,
+    and 4.5 mV of it is still missing at sample 8, which is 57 mV of output CM. The bias cell's
+    VCMX (4 pF) moves by 2.7 mV over the same samples, which leaves ota_main's output CM alone.
+    residue_cm with the 8-slot warm-up (residue bench, schematic core, same cells): cm_sum_mv 57.1
+    (tt), 167.1 (ss_cold), 66.1 (ss_hot), 17.5 (ff_hot). The old ota_sum with the 8-slot warm-up (extraction of
+    18:03) gave 7.0, 12.1, 10.5 and 2.6 mV at tt, ss_cold, ss_hot and ff_hot.
+    The 2.69 mV of note 43 (28 warm-up slots) against 0.04 mV (20 slots) was not the bank
+    rotation (design review L2) and not this preset either, since 0.7^20 of the preset error is
+    well under 0.1 mV. The output CM at one instant depends on ngspice's time-step control at
+    the default reltol: changing only tstep_max from 0.2 to 1 ns moved cm_main_mv by 0.05 mV at
+    tt, 1.6 mV at ss_cold and 0.56 mV at ff_hot (residue bench, schematic core, same snapshot),
+    while err_mv moved by less than 1 uV. A single pair of samples can therefore differ by a few
+    mV for numerical reasons; the startup bench already runs at reltol 1e-4 for this reason.
+    Still to do: preset SVC at its working level under RSTN and PDN (a replica of the load and
+    tail, in ota_sum), and judge residue_cm at reltol 1e-4 or on more than one pair of samples.
+
+56. **A largest time step of 1 ns moved the long benches' figures by more than a few uV.** Each
+    long bench takes `.param tstep_max` (0.2 ns), and `signoff sim ... --at tstep_max=1n` runs the
+    trial. Residue bench (warm-up 8, schematic core, a snapshot of the working tree at 18:50),
+    0.2 ns against 1 ns:
+
+    | figure | tt | ss_cold | ss_hot | ff_hot |
+    |---|---|---|---|---|
+    | err_mv | 0.3191 / 0.3187 | 0.2170 / 0.2171 | 0.3128 / 0.3131 | 0.4575 / 0.4571 |
+    | err_held_mv | 0.3877 / 0.3885 | 0.2639 / 0.2637 | 0.3898 / 0.3900 | 0.3945 / 0.3941 |
+    | held_diff_mv | 0.0740 / 0.0740 | 0.0945 / 0.0945 | 0.0835 / 0.0835 | 0.0633 / 0.0651 |
+    | mem_mv_per_v | -0.0429 / -0.0430 | 0.0473 / 0.0473 | -0.0668 / -0.0665 | -0.0322 / -0.0322 |
+    | power_mw | 2.0715 / 2.0716 | 1.3948 / 1.3947 | 1.9208 / 1.9209 | 3.1856 / 3.1856 |
+    | cm_main_mv | -0.898 / -0.846 | 1.309 / -0.320 | -1.404 / -1.308 | 0.310 / -0.246 |
+    | cm_sum_mv | 57.09 / 57.16 | 167.14 / 167.32 | 66.08 / 66.04 | 17.46 / 17.68 |
+    | run time (s) | 929 / 739 | 891 / 804 | 619 / 505 | 769 / 655 |
+
+    residue26 at tt: err_mv 0.3244 / 0.3241, held_diff_mv 0.0748 / 0.0720, cm_main_mv -1.530 /
+    -1.533, 689 / 520 s. startup at tt (reltol 1e-4): err_mv 0.2974 / 0.2973, cm_main_mv -3.371 /
+    -3.376, first_ok_slot 0 / 0, 864 / 841 s; at 1 ns it took 983 s at ss_cold, 881 s at ss_hot and
+    841 s at ff_hot (first_ok_slot 4, 0, 0).
+    The residue errors, the memory slope and the power move by 3 uV or less, but ota_main's
+    output CM at the residue instant moves by up to 1.6 mV (ss_cold), which is more than the
+    residue_cm limit. The technique bench at tt (the core's extraction, working tree at 18:29)
+    gave step_mv 97.644 / 97.332, settle_ns 26.006 / 26.132, steer_pct 48.7 / 49.9, in 1228 /
+    1043 s. All four long benches keep 0.2 ns. The residue and residue26 benches could take 1 ns
+    (10-20 % shorter) once residue_cm is judged in a way that does not hang on one output CM
+    sample at the default reltol.
+57. **The residue error on the drawn core's extraction is 7.18 mV at tt (residue bench, tstep
+    1 ns, extraction of the 19:49 layout with the stronger reset logic and Rz 0.35/2.8; 0.32 mV
+    on the schematic core).** The memory slope is -6.7 mV/V and held_diff_mv 0.21: each residue
+    carries about 0.7 % of the previous one. The same extraction with every coupling capacitor
+    split into two capacitors to ground (a netlist written from build/extracted/mdac1_core.spice,
+    run through a private configuration) gives err_mv 0.176, mem_mv_per_v +0.057, held_diff_mv
+    0.175: the fault is a coupling between two signal nets of the core, not the wiring's load,
+    and not the reset path (item 52 fixed that). Not fixed: the coupling is still to be found
+    (runs grounding only the banks' couplings, and only those of X and ota_main, are the next
+    step); the residue rows on the extraction are pending with this figure.
