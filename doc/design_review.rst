@@ -111,8 +111,9 @@ run that made it; the design failures met on the way are in docs/failures.md.
        named by the residue rows; its layout key in signoff/bhapre.toml makes every bench that
        holds it simulate its extraction.
      - signoff/mdac1_core.toml (drc, lvs, pex, row core_gain_error, layout fault
-       core_cf_miswired); residue_error and function_tt on the extraction, where a coupling
-       inside the core still misses them (docs/failures.md 57, signoff/pending).
+       core_cf_miswired); residue_error and function_tt on the extraction, where the X bus's
+       coupling to the banks' top plates still misses them (docs/failures.md 57,
+       signoff/pending).
    * - P3
      - Samples at +-149 / +-151 mV may never cross a code, so a ratio error on D = +-1 goes
        unseen.

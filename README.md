@@ -13,9 +13,13 @@ The technique is that of "A novel passive charge re-distribution technique for s
 capacitor residue circuits" (sections III and IV), ported from 1.2 V to SKY130 at 1.8 V. Its main
 figure is the residue error.
 
-This is a first cut: every block is on transistors and the IP does its job at the typical
-corner; nothing is drawn yet, and several rows are still open (see the table and
-`signoff/pending`).
+Every block is on transistors and the IP does its job at every corner on the schematic. The
+MDAC1 core (ota_main, its three banks and its four Miller pairs, cells/mdac1_core.spice) is drawn
+by a Magic script (layout/mdac1_core.tcl, `make layout`), passes DRC and LVS, and the residue
+benches simulate its extraction; on that extraction the residue rows are still missed (see the
+table and `signoff/pending`).
+
+![MDAC1 core layout](docs/mdac1_core.png)
 
 ## Block diagram
 
@@ -97,7 +101,10 @@ core on this machine (docs/failures.md 37).
 ## Commands
 
     make          # the residue bench at typical: residue error and supply power
-    make test     # pytest, then `signoff run signoff/bhapre.toml`, then signoff/pending and each bench's time
+    make test     # pytest, then `signoff run` on signoff/mdac1_core.toml and signoff/bhapre.toml,
+                  # then signoff/pending and each bench's time
+    make layout   # the MDAC1 core's GDS (build/layout/mdac1_core.gds) from its Magic script
+    make crossings  # each block's shortest bench at the range crossings (docs/crossings.md)
 
 `.ci/run` installs what the tests use and runs `make test`.
 
@@ -112,10 +119,12 @@ everything that failed is listed, with its reason, in `signoff/pending`.
 - `logic/seq.sv` the bank sequencer (synthesisable SystemVerilog, run in ngspice by d_cosim with Icarus);
   `flow/seq/` its synthesis (yosys), sizing (OpenROAD) and timing and power (OpenSTA), run by the
   signoff bench seq_timing (scripts/seq_timing.py) against the gap windows simulated from clkgen
+- `layout/mdac1_core.tcl` the MDAC1 core, drawn by Magic with the kit's device generators;
+  `signoff/mdac1_core.toml` its drc, lvs, pex and core row
 - `benches/` plain ngspice decks, one a row group; `benches/gate_monitor.inc` the gate-order monitor
 - `scripts/` Python (numpy, scipy): the benches' post scripts, the settling measurement, the case writer
 - `signoff/` the sign-off configuration, the locked limits' copy, the pending list
 - `tests/` pytest cases (tests/python), the logic bench (tests/logic), inputs (tests/cases),
   planted faults (tests/faults)
-- `docs/` datasheet, design failures, the design review table; `doc/design_review.rst` the cases of
-  the second review of the plan
+- `docs/` datasheet, design failures, the crossings, the layout plot (scripts/layout_png.py);
+  `doc/design_review.rst` the design review's findings with the test or run that covers each

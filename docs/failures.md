@@ -428,10 +428,16 @@ still missed after three recorded attempts says so.
 57. **The residue error on the drawn core's extraction is 7.18 mV at tt (residue bench, tstep
     1 ns, extraction of the 19:49 layout with the stronger reset logic and Rz 0.35/2.8; 0.32 mV
     on the schematic core).** The memory slope is -6.7 mV/V and held_diff_mv 0.21: each residue
-    carries about 0.7 % of the previous one. The same extraction with every coupling capacitor
-    split into two capacitors to ground (a netlist written from build/extracted/mdac1_core.spice,
-    run through a private configuration) gives err_mv 0.176, mem_mv_per_v +0.057, held_diff_mv
-    0.175: the fault is a coupling between two signal nets of the core, not the wiring's load,
-    and not the reset path (item 52 fixed that). Not fixed: the coupling is still to be found
-    (runs grounding only the banks' couplings, and only those of X and ota_main, are the next
-    step); the residue rows on the extraction are pending with this figure.
+    carries about 0.7 % of the previous one. Sign-off run of commit 030f435: err_mv 7.17 / 5.57 /
+    6.59 / 12.44 mV and mem_mv_per_v -6.7 / -4.9 / -5.9 / -11.3 at tt / ss_cold / ss_hot / ff_hot.
+    Cause, found by runs on netlists written from build/extracted/mdac1_core.spice (each
+    coupling capacitor of a chosen set split into two capacitors to ground, through a private
+    configuration, residue at tt, tstep 1 ns): every coupling split, err_mv 0.176 and mem +0.057;
+    only those that touch a bank's nodes, 0.188 and -0.052; only those that touch X or ota_main,
+    0.346 and -0.110; only the six between the X bus and the banks' top plates, 0.275 and -0.057.
+    Those six are 16.4 fF from XP to every bank's TXP (17.1 fF XN to TXN), where the X switch's two
+    straps run side by side for about 60 um in each bank. X is never reset to a reference, only
+    equalized, so its charge carries from one evaluation to the next, and these couplings tie it
+    to the floating top plates of the banks that sample and hold. Not fixed: the straps must be
+    drawn apart (or shielded), which needs a new layout and new runs; the residue rows on the
+    extraction are pending with these figures.
