@@ -54,49 +54,62 @@ gap. docs/datasheet.md has the ports, timing and changes from the original desig
 
 ## Results
 
-Schematic netlists with estimated wire loads; nothing is drawn or extracted yet. Two sources,
-because the last sign-off run was made one change before the final commit:
-- **run A**: the whole sign-off, `.ci/run` with an empty HOME on a clean clone of commit a665ee5
-  (8 cores, 45 minutes: spec 1862 s, faults 809 s). It carried a reworked ota_sum that was then
-  reverted (docs/failures.md 42) and a 20-slot residue warm-up, after which its residue post
-  script ended at ss_hot and at 26 MS/s on the output-CM check; verdict SIGNOFF FAIL.
-- **runs B**: `signoff sim signoff/bhapre.toml BENCH --corner C` on the working tree of the final
-  commit (ota_sum as before, 28-slot warm-up): residue at each corner, residue26 at tt and the
-  ota_sum block bench; the technique bench at tt (138.4 mV, 16.20 ns, 29.7 %) on the same cells.
-Rows that do not depend on ota_sum or on the warm-up (comparator, loop, switch, seq_timing) are
-from run A. "open" rows are in `signoff/pending` with their reason.
+The MDAC1 core is simulated from its extraction wherever a bench holds it (residue, residue26,
+technique, startup, offset: "extracted" below); the other blocks, and the benches that hold the
+core's children alone (loop, noise, with the extraction's bus loads), are schematic. Sources:
+- **run C**: the whole sign-off, `.ci/run` with an empty HOME on a clean clone of commit 030f435
+  (8 cores, 73.5 minutes: spec 57 minutes, faults 15). Its verdict was SIGNOFF FAIL on one item
+  only, the planted ORST fault, whose row already fails on the extraction; commit 6ada998 lists it
+  in `signoff/pending` and changes nothing else. `signoff run --only faults` on 6ada998 (run F)
+  then gave the verdict shown below.
+- **run S**: `signoff sim signoff/bhapre.toml loop loop_sum noise ota_sum switch offset --corner
+  tt,ss_cold,ss_hot,ff_hot --samples 0` and `... comparator` (50 samples a corner) on commit
+  6ada998, the same circuits and benches as run C, for the per-corner figures of those benches
+  (run C's run folders were emptied by run F).
+- **run E**: residue at tt on the extraction with tstep 1 ns (commit 030f435's tree), for power.
 
-| row | limit | tt | ss_cold | ss_hot | ff_hot | state |
-|---|---|---|---|---|---|---|
-| residue_error (residue.err_mv) | <= 1.2 mV | 0.207 | 0.134 | 0.196 | 0.525 | met (runs B) |
-| residue_error_26m (stretch) | <= 1.2 mV | 0.180 | | | | met (run B) |
-| input_step (technique.step_mv) | <= 80 mV | 138.8 | 130.9 | 147.6 | 137.0 | open (run A) |
-| settle_time (technique.settle_ns) | reported | 16.2 | 19.0 | 20.7 | 18.6 | run A |
-| reset_input_step (mV) | reported | 232.6 | 239.8 | 234.2 | 225.1 | run A |
-| reset_settle_time (ns) | reported | 23.0 | 27.4 | 28.7 | 19.1 | run A |
-| settle_speedup (stretch) | >= 20 % | 29.6 | | | | met (run A) |
-| comparator_high_3sigma | 3 sigma <= 60 mV, 50 samples | -30.2 / +20.5 (mean -/+ 3 sigma) | | | | met (run A, samples at tt) |
-| comparator_low_3sigma | 3 sigma <= 60 mV, 50 samples | -28.1 / +32.0 | | | | met (run A) |
-| ota_offset (stretch) | reported, 50 samples | -24.4 / +25.3 mV | | | | run A |
-| phase_margin (loop.pm_deg) | >= 55 deg | 66.2 | 70.9 | 68.0 | 63.0 | met (run A) |
-| power (residue.power_mw) | <= 3 mW | 1.791 | (1.23) | (1.65) | (2.73) | met (runs B) |
-| model_match, model_sndr | 0.4 mV, 57 dB | | | | | open: the model comes later |
+| row | limit | tt | ss_cold | ss_hot | ff_hot | netlist | state |
+|---|---|---|---|---|---|---|---|
+| residue_error (residue.err_mv) | <= 1.2 mV | 7.17 | 5.57 | 6.59 | 12.44 | extracted | open (run C) |
+| function_tt | <= 1.2 mV | 7.17 | | | | extracted | open (run C) |
+| residue_error_26m (stretch) | <= 1.2 mV | 7.10 | | | | extracted | missed (run C) |
+| input_step (technique.step_mv) | <= 80 mV | 51.7 | 52.9 | 53.7 | 55.9 | extracted | met (run C) |
+| settle_time (ns, reported) | | 18.0 | 20.7 | 22.5 | 20.6 | extracted | run C |
+| reset_input_step, reset_settle_time | reported | 188-211 mV, 19.3-22.3 ns over the corners | | | | extracted | run C |
+| settle_speedup (stretch) | >= 20 % | 15.1 | | | | extracted | missed (run C) |
+| comparator_high_3sigma (mean -/+ 3 sigma, 50 samples) | <= 60 mV | -30.2 / +20.5 | -32.0 / +21.9 | -30.1 / +21.3 | -30.1 / +19.9 | schematic | met (run S) |
+| comparator_low_3sigma (mean -/+ 3 sigma, 50 samples) | <= 60 mV | -28.1 / +32.0 | -29.5 / +34.4 | -29.5 / +32.3 | -27.6 / +32.0 | schematic | met (run S) |
+| ota_offset (stretch) | reported | no figure: 2 of 200 samples failed the bench's operating-point bound at ff_hot | | | | extracted | run C |
+| phase_margin (loop.pm_deg) | >= 55 deg | 64.6 | 68.9 | 68.0 | 61.7 | schematic, extraction's loads | met (run S) |
+| main_cm_phase_margin | >= 45 deg | 105.5 | 102.3 | 104.5 | 110.4 | schematic | met (run S) |
+| sum_phase_margin | >= 55 deg | 93.2 | 92.2 | 95.0 | 94.2 | schematic | met (run S) |
+| sum_cm_phase_margin | >= 45 deg | 94.6 | 94.2 | 93.0 | 94.9 | schematic | met (run S) |
+| startup (first_ok_slot) | <= 8 | 11 | 11 | 11 | 12 | extracted | open (run C) |
+| power (residue.power_mw) | <= 3 mW | 2.25 | | | | extracted | met (run E; met in run C) |
+| model_match, model_sndr | 0.4 mV, 57 dB | | | | | | not built |
+| logic_bench (seq.seq_failures) | 0 | 0 of 51,203 checks | | | | RTL | met (run C) |
+| logic_setup_slack, logic_hold_slack, logic_route_violations | >= 0 ns, 0 | | | | | | not built |
 
-The project's own rows: seq_logic 0 failures of 51,203 checks; seq_seqck_slack 0.18 (ss_cold)
-to 0.61 ns (tt), seq_seqck_early >= 0.60 ns, seq_d_slack >= 1.81 ns, seq_power 0.048 mW at tt
-(<= 0.05); switch_ron 136.9 ohm at ss_cold (<= 150); switch_leak <= 0.008 nA (<= 1);
-comparator_kick <= 1.56 mV (<= 3); technique_gate_overlap and _order 0 at every corner (run A).
-Runs B: residue_held 0.022-0.079 mV (<= 0.1), residue26_held 0.061; residue_memory -0.355 to
-+0.033 mV/V (within +-0.5); residue_cm 0.04-0.29 mV at ss_cold, ss_hot and ff_hot but 2.69 mV
-at tt (<= 1: open, docs/failures.md 43), residue26_cm 0.085; residue gate rows 0 and
-residue_crossings 0 at every corner; ota_sum_saturation 42.4 mV at ss_hot
-(>= 50: open) and ota_sum_settling 3.14 % at ss_cold (<= 3: open), met at the other corners.
+The project's own rows: phase_margin_schematic (>= 60 deg) as phase_margin above;
+main_v1cm_phase_margin 90.6 / 98.8 / 99.5 / 87.4 deg; ota_sum_saturation 68.2 / 69.9 / 55.6 /
+58.3 mV (>= 50) and ota_sum_settling 1.24 / 2.81 / 2.54 / 1.08 % (<= 3); noise_sndr 59.69 /
+60.11 / 59.59 / 59.24 dB (>= 59; .noise estimate, ota_main 223 / 189 / 228 / 258 uV referred to
+the stage input); switch_ron 136.9 ohm at ss_cold (<= 150); loop_op, loop_sum_op, noise_op,
+offset_op, comparator_ok 1 at every corner; comparator_kick <= 1.56 mV (<= 3) and the
+nominal thresholds -2.93 / +2.93 mV (+-12) at every corner (run S). Residue rows on the extraction (run C, tt /
+ss_cold / ss_hot / ff_hot): held_diff_mv 0.208 / 0.204 / 0.183 / 0.024 (<= 0.1, open),
+mem_mv_per_v -6.69 / -4.89 / -5.91 / -11.27 (+-0.5, open), residue_cm 1.4-11.8 mV (<= 1, open),
+gate-order rows and residue_crossings 0; seq_timing rows met (run C). On the schematic core the
+residue error is 0.32 / 0.22 / 0.31 / 0.46 mV (docs/failures.md 56). The extracted residue error
+comes from the X bus's coupling to the banks' top plates (docs/failures.md 57): with those six
+capacitors split to ground the same extraction gives 0.28 mV at tt. signoff/mdac1_core.toml: drc
+and lvs pass (177 devices, 51 ports), pex, the layout fault caught, core_gain_error 0.0099 /
+0.0006 / 0.035 % at tt / ss_cold / ff_hot on the extraction (open only because its bench's bias
+and MDAC2 cells are not drawn). The crossings are in docs/crossings.md.
 
-Bench times of run A (sum of its runs and the longest run, in seconds): residue 5019 / 1275,
-technique 4245 / 1213, residue26 1174, comparator 54 runs 545 / 13.5, offset 50 runs 59,
-ota_sum 58, loop 3, switch 1 (seq_timing, a command bench, about 45 s a corner in helper runs); planted faults: ORST 808,
-comparator faults 407 and 429, loop 2. One residue or technique run takes 15-25 minutes of a
-core on this machine (docs/failures.md 37).
+Bench times of run C (sum of its runs and the longest, in seconds): technique 6123 / 1627,
+startup 5358 / 1438, residue 4253 / 1101, offset (204 runs) 3288 / 28, comparator (204 runs) 1992 / 14, residue26 998, ota_sum 83, loop, loop_sum, noise and switch under 30 together; the whole run
+23,089 core-seconds in 454 runs.
 
 ## Commands
 
