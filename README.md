@@ -60,12 +60,12 @@ core's children alone (loop, noise, with the extraction's bus loads), are schema
 - **run C**: the whole sign-off, `.ci/run` with an empty HOME on a clean clone of commit 030f435
   (8 cores, 73.5 minutes: spec 57 minutes, faults 15). Its verdict was SIGNOFF FAIL on one item
   only, the planted ORST fault, whose row already fails on the extraction; commit 6ada998 lists it
-  in `signoff/pending` and changes nothing else. `signoff run --only faults` on 6ada998 (run F)
-  then gave the verdict shown below.
+  in `signoff/pending` and changes nothing else. The sign-off was not run again on that commit
+  (a faults-only run was stopped by its own 25-minute limit while it reran the clean rows).
 - **run S**: `signoff sim signoff/bhapre.toml loop loop_sum noise ota_sum switch offset --corner
   tt,ss_cold,ss_hot,ff_hot --samples 0` and `... comparator` (50 samples a corner) on commit
   6ada998, the same circuits and benches as run C, for the per-corner figures of those benches
-  (run C's run folders were emptied by run F).
+  (run C's run folders were emptied by the faults-only run).
 - **run E**: residue at tt on the extraction with tstep 1 ns (commit 030f435's tree), for power.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | netlist | state |
