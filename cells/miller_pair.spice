@@ -8,8 +8,8 @@
 *       OUTP/OUTN. It connects together with the pre-charged load at the end of the gap, and its
 *       output-side plates share charge with the load and OUT (the sum bank's ratio counts Cc in
 *       the load), so Cc already holds about Vres - VM: ota_main's second stage is not steered
-*       by the output step and its first stage need not recharge Cc (design review R3; issue 4,
-*       case 1: equalizing the Miller nodes left a 0.95 V.ns charge debt on Cc at Vres = 0.6 V).
+*       by the output step and its first stage need not recharge Cc (design review R3 and P1:
+*       equalizing the Miller nodes left a 0.95 V.ns charge debt on Cc at Vres = 0.6 V).
 *   Otherwise (hold, stage-2 slot) the pair floats; nothing reads its charge.
 * The switch resistances add to ota_main's Rz (see there). Node names used by benches: CMP,
 * CMN (Miller-side plates), COP, CON (output-side plates).

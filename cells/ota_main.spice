@@ -2,7 +2,7 @@
 * PMOS-input (LVT) folded-cascode first stage, class-A NMOS second stage, RC Miller
 * compensation through switched capacitor pairs outside this cell (cells/miller_pair.spice: four
 * pairs, each pre-charged with the MDAC2 bank it serves, so that Cc holds about Vres when it
-* connects; design review R3, issue 4 case 1), first-stage output common mode held by its own
+* connects; design review R3 and P1), first-stage output common mode held by its own
 * current-replica loop, switched-capacitor CMFB on the output (CK: refresh capacitors on the
 * outputs and CTLS, inside the gap; CKB: refresh capacitors on VCM and VBPLF).
 * Fully differential: OUTP - OUTN = -A (XP - XN).

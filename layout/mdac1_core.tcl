@@ -276,6 +276,13 @@ proc pin {net x y layer} {
 
 # PLACEMENT
 # A transistor hangs from the row's top edge; its guard ring is tied on the right, its gates
+# A device's guard ring is tied at its top right corner to the bulk strap.
+proc tie_ring {ring_x ring_y bulk_x bulk} {
+    paint_rect m1 [expr {$ring_x - 5}] [expr {$ring_y - 23}] [expr {$bulk_x + 26}] [expr {$ring_y + 23}]
+    via1 $bulk_x $ring_y
+    pin $bulk $bulk_x $ring_y m2
+}
+
 # are joined on the left, and every source and drain strip gets its own strap.
 proc place_fet {instance model w l fingers drain gate source bulk x top} {
     set finger [expr {double($w) / $fingers}]
@@ -341,10 +348,7 @@ proc place_fet {instance model w l fingers drain gate source bulk x top} {
     via1 $gate_x $gate_y
     pin $gate $gate_x $gate_y m2
 
-    set ring_y [expr {$oy + $fy1}]
-    paint_rect m1 [expr {$ox + $fx1 - 5}] [expr {$ring_y - 23}] [expr {$bulk_x + 26}] [expr {$ring_y + 23}]
-    via1 $bulk_x $ring_y
-    pin $bulk $bulk_x $ring_y m2
+    tie_ring [expr {$ox + $fx1}] [expr {$oy + $fy1}] $bulk_x $bulk
     return [expr {$ring_right + [u $::device_margin]}]
 }
 
@@ -376,10 +380,7 @@ proc place_resistor {instance model w l top_net bottom_net bulk x top} {
     via1 $left_x $by
     pin $bottom_net $left_x $by m2
 
-    set ring_y [expr {$oy + $fy1}]
-    paint_rect m1 [expr {$ox + $fx1 - 5}] [expr {$ring_y - 23}] [expr {$bulk_x + 26}] [expr {$ring_y + 23}]
-    via1 $bulk_x $ring_y
-    pin $bulk $bulk_x $ring_y m2
+    tie_ring [expr {$ox + $fx1}] [expr {$oy + $fy1}] $bulk_x $bulk
     return [expr {$ring_right + [u $::device_margin]}]
 }
 

@@ -27,7 +27,7 @@ T_RAMP = 2e-9
 # other sign (memory test of design review R2). The +-120 / +-180 mV samples lie 30 mV inside and
 # outside each threshold, beyond the plan's 20 mV of systematic threshold error, so both codes
 # next to each threshold occur and a Cs/Cf ratio error shows on D = +-1 at small inputs as well
-# (issue 4, case 3; the residue post script fails the row residue_crossings otherwise).
+# (design review P3; the residue post script fails the row residue_crossings otherwise).
 # The residue case repeats this period from slot 0 on, the warm-up being the period's last
 # slots, so that the first counted sample and the one a period later follow the same inputs:
 # their output common modes differ only by what is left of the start-up (design review R5).

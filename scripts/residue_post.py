@@ -15,7 +15,7 @@ before MDAC2's top plate opens. MDAC2 bank s mod 4 holds it through slot s + 3.
                cm_main_mv and cm_sum_mv are the two OTAs' parts of it, with their sign
   d_errors     decisions that differ from the ideal +-Vref/4 thresholds, outside a +-60 mV band
   crossing_missing  thresholds (of the two) next to which the counted samples within 35 mV did
-               not give both neighbouring codes (issue 4, case 3: a crossing never exercised
+               not give both neighbouring codes (design review P3: a crossing never exercised
                hides a Cs/Cf ratio error)
 """
 import numpy as np

@@ -23,7 +23,7 @@ Latency: sample n is taken at the CLK rise that ends slot n; its residue is on O
 end of slot n + 2, with its decision on D1H/D1L through slot n + 2, and MDAC2 bank n mod 4
 holds it through slot n + 3. After RSTN rises, the residue bench counts from slot 28: ota_sum's
 output common mode needs about 18 slots after reset at ss_cold, more with the 16 : 9 : 5 sum bank (docs/failures.md 33, 42); the
-residues themselves are right from the first slots (first_ok_slot 0 in the startup bench's helper
+residues themselves are right from the first slots (first_ok_slot 0 in the startup bench's block
 runs at ff_hot and ss_cold).
 
 ## Timing inside a slot (clkgen, from the CLK rise)
@@ -39,7 +39,7 @@ runs at ff_hot and ss_cold).
 | SEQCK | delay-line tap D12, rise | sequencer clock, after GAPM |
 | CK / CKB | 1.29 .. 2.14 / low 0.95 .. 2.46 | SC CMFB refresh |
 
-The figures are from clkgen's block bench at tt (helper run, before GAPM was added and SEQCK
+The figures are from clkgen's block bench at tt (block run, before GAPM was added and SEQCK
 moved: GAPE, GAPL, GAPD, STB and CK/CKB kept their taps); GAPM, ORST and SEQCK were not timed
 on their own since, only checked in order by the gate-order monitor of the residue and technique
 benches. The decisions reach the sequencer 0.8 ns (DH) and 1.7 ns (DL) after the comparators
@@ -72,13 +72,13 @@ Total VDD power over the residue bench's counted samples at 20 MS/s (`signoff si
 bench on the final commit's working tree, one run a corner, schematic): 1.791 mW at tt (the row's
 limit is 3 mW), 1.23 mW at ss_cold, 1.65 mW at ss_hot, 2.73 mW at ff_hot. Its split among the
 blocks was not measured in the IP; the block benches gave about 1.03 mW for ota_main and 0.41 mW
-for ota_sum at tt (helper runs of the previous issue).
+for ota_sum at tt (earlier block runs).
 
 The sequencer runs as ideal logic in the benches (d_cosim). Synthesised (84 cells of
 sky130_fd_sc_hd, sized by OpenROAD), its power is 0.048 mW at tt (bench seq_timing: OpenSTA
 report_power with the activity of the gate-level seq_tb run at 20 MS/s), not included in the
 residue bench's power figure; its SEQCK-to-enable delay leaves 0.61 ns (tt) to 0.18 ns (ss_cold)
-before the gaps end (the same bench, helper runs and the final sign-off run).
+before the gaps end (the same bench, block runs and the final sign-off run).
 
 ## Plots
 

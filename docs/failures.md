@@ -22,7 +22,7 @@ still missed after three recorded attempts says so.
    (benches/technique.sp), instead of alterparam and reset.
 4. **ota_sum still waking when the first counted samples came.** Cause: seq woke ota_sum two slots
    before its first pre-charge, and it was powered down during reset, while its output common
-   mode takes about 400 ns to settle after a wake-up (helper report on ota_sum, tt). Fix: ota_sum
+   mode takes about 400 ns to settle after a wake-up (block run of ota_sum, tt). Fix: ota_sum
    stays powered through reset while PCEN is high, and PCEN takes effect four slots after it is
    registered (logic/seq.sv).
 
@@ -64,7 +64,7 @@ still missed after three recorded attempts says so.
 13. **Output CM shifted +20 to +40 mV.** Cause: the Miller-short switches' charge kicked the
     first stage's CM inside CK. Fix: half-size dummy switches.
 14. **Output offset 3 sigma 35 mV.** Cause: a small input pair and short top sources. Fix: input
-    pair 18/1, top sources L = 2: 24.8 mV (offset bench, tt, 50 samples, helper run).
+    pair 18/1, top sources L = 2: 24.8 mV (offset bench, tt, 50 samples).
 15. **Output noise 867 uV rms.** Cause: fold sinks and top sources with gm >= gm1. Fix: gm/Id ~ 5
     there and less cascode current: 639 uV rms differential at the output (about 320 uV at the
     stage input, against the plan's 60 uV; open, for the model issue).
@@ -79,7 +79,7 @@ still missed after three recorded attempts says so.
     of differential charge through the open-loop gap. Fix: SX and SO equalized while CK is high.
 19. **Saturation margins of 2-44 mV at ss_cold and ff_hot (design review R10).** Cause: the I*R
     bias drops scale 0.74x to 1.3x over the corners. Fix: retuned drops and wider cascodes, loads
-    and tail: >= 54 mV at every corner (ota_sum bench, helper runs).
+    and tail: >= 54 mV at every corner (ota_sum bench, block runs).
 20. **Held MDAC2 value 0.6041 V for 0.6 V in the block bench.** Cause: PO's signal-dependent
     channel charge reached the held charge through the floating top node. Fix: half-size dummy
     switches on PO and PS.
@@ -165,7 +165,7 @@ still missed after three recorded attempts says so.
     by 16 mV when GAPD's edge coupled into its driver (a 14-slot residue run at ff_hot, 900.48 ns),
     and the check for gates turning on counted any rise above 20 % of VDD. Fix: a gate turns on
     when it rises through 20-80 % of VDD.
-36. **input_step, attempts 4-6 (design review R3; issue 4, case 1).** Cause, as the second review
+36. **input_step, attempts 4-6 (design review R3, P1).** Cause, as the second review
     of the plan worked out: ORST left Cc empty, so the output step reached the second stage
     through Cc and only the first stage could recharge it (a 0.95 V.ns debt at Vres = 0.6 V).
     Attempt 4: ota_main's Cc moved into four switched pairs (cells/miller_pair.spice), each
@@ -200,7 +200,7 @@ still missed after three recorded attempts says so.
     of design review R2 that measures exactly that, at 26 MS/s (one run); the gate-order
     monitor now prints its counts as figures with rows of their own instead of ending the run,
     so that a fault is a failing row, not a crash.
-39. **The synthesised sequencer missed its window at every corner (issue 4, case 4: seq_timing,
+39. **The synthesised sequencer missed its window at every corner (design review P4: seq_timing,
     slack -0.68 ns at tt, -2.94 ns at ss_cold).** Cause: the enables came out of two or three
     gate levels after the counters, 2.1 ns after SEQCK at tt against 1.4 ns to the gap end.
     Fix: logic/seq.sv registers each enable one slot ahead (one-hot rings as output bits, one
@@ -228,7 +228,7 @@ still missed after three recorded attempts says so.
     at the +-0.78 V extremes and settling at ss_cold (old cell: 42.4 mV at ss_hot, err40_pct
     3.14 % at ss_cold; block bench, working tree); that commit also carried a first cut of a
     reworked ota_sum (rail power-down switches, CMFB sensing inside the gap; it settles its CM
-    within 1 mV after 8 warm-up slots in the startup bench at ss_cold and ff_hot, helper runs),
+    within 1 mV after 8 warm-up slots in the startup bench at ss_cold and ff_hot, block runs),
     with the same R10 misses. Fix for now: the cell is back to the committed design, the
     residue warm-up is 28 slots, the CM check is a row (residue_cm, residue26_cm) instead of
     ending the post script, and the R10 rows are pending; still to do: ota_sum's tail and
@@ -441,3 +441,10 @@ still missed after three recorded attempts says so.
     to the floating top plates of the banks that sample and hold. Not fixed: the straps must be
     drawn apart (or shielded), which needs a new layout and new runs; the residue rows on the
     extraction are pending with these figures.
+58. **phase_margin fell to 55.9 deg at ff_hot once the loop bench carried the drawn core's bus
+    loads (loop bench, extraction's OUT 0.5 pF, X 0.2 pF, MP/MN 65 fF a side; 58.3 at tt, against
+    the 60 deg the schematic keeps).** Cause: the estimated OUT load of the first cut was 60 fF;
+    the drawn core's OUT is about eight times that, which lowers the output pole. Fix: Rz
+    0.35/1.4 to 0.35/2.8 (ota_main and the layout's size table): 64.6 / 68.9 / 68.0 / 61.7 deg at
+    tt / ss_cold / ss_hot / ff_hot (loop bench, the per-corner block runs of the README); DRC and
+    LVS pass on the new layout.
