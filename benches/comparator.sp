@@ -74,12 +74,20 @@ BIN inn0 0 V = 0.9 - 0.5*(v(nom) + v(span)*(v(ord)*v(br) + v(acc)))
 RIP inp0 inp 50
 RIN inn0 inn 50
 
+* largest time step of the transients; 1 ns moved a fine run's trip by one bisection step
+* (0.16 mV) in 18 of 22 runs and one coarse trip by 2 mV (10 samples and the nominal run at
+* ss_cold and at ff_hot)
+.param tstep_max=0.2n
+.csparam tstep_max={tstep_max}
+
 .control
 set num_threads=1
 * reltol 1e-4 with steps up to 0.2 ns: trip points within 0.2 mV of a 5 ps-step run
 option reltol=1e-4
 let nslot = 10
 let ts = 50e-9
+* each transient ends 5 ns after the last decision is read (20 ns into slot nslot - 1)
+let tstop = (nslot - 1) * ts + 25e-9
 let nrun = 7
 let res = vector(7)
 let runi = 0
@@ -130,7 +138,7 @@ while runi < nrun
   alter VORD dc = x_ord
   alter VSEL dc = x_sel
   alter VENL dc = x_enl
-  tran 20p 500n 0 200p
+  tran 20p $&tstop 0 $&tstep_max
   meas tran vdd_v find v(vdd) at=1n
   let est = x_nom
   let j = 0

@@ -58,19 +58,21 @@ xstage2 outp outn sum sum s2 s2 vcm vdd 0 on off off on off on off on on off mda
 
 * WIRE LOADS
 * the drawn core's buses as its extraction gives them (build/extracted/mdac1_core.spice of the
-* 19:23 layout, every coupling summed: OUT 515 / 498 fF with 51 fF between OUTP and OUTN, X
-* 194 / 198 fF with 19 fF between XP and XN, MP/MN 65 / 63 fF, V1 ~100 fF), plus the top's
-* 30 fF a side from the core's OUT pins to the MDAC2 banks
-cwxp xp 0 180f
-cwxn xn 0 180f
-cwxx xp xn 19f
-cwop outp 0 480f
-cwon outn 0 480f
-cwoo outp outn 51f
-cwmp mp 0 65f
-cwmn mn 0 65f
-cwvp xota.v1p 0 90f
-cwvn xota.v1n 0 90f
+* layout with the cross-coupled X dummies, every coupling summed: OUT 537 / 527 fF with 46 fF
+* between OUTP and OUTN, X 145 / 154 fF with 4 fF between XP and XN, MP/MN 70 / 69 fF, V1 122 /
+* 134 fF with 6 fF between), plus the top's 30 fF a side from the core's OUT pins to the MDAC2
+* banks
+cwxp xp 0 145f
+cwxn xn 0 145f
+cwxx xp xn 4f
+cwop outp 0 520f
+cwon outn 0 520f
+cwoo outp outn 46f
+cwmp mp 0 70f
+cwmn mn 0 70f
+cwvp xota.v1p 0 125f
+cwvn xota.v1n 0 125f
+cwvv xota.v1p xota.v1n 6f
 
 * WIRE LOADS INSIDE THE CORE
 * as cells/bhapre.spice estimates them until the core is extracted: MIM bottom plates and plate

@@ -80,8 +80,9 @@ let xcm = -1
 meas tran vo find vod at=149.9n
 meas tran ocm find voc at=149.9n
 meas tran xcm find vxc at=149.9n
-* a failed operating point leaves the outputs near a rail; mismatch alone moves the output CM by
-* up to ~45 mV (3 sigma of 50 samples at tt), hence the 150 mV bounds
+* a failed operating point leaves the outputs near a rail; with mismatch the output CM at the end
+* of slot 2 spread over 0.820-1.012 V and X CM over 0.447-0.593 V (this bench on the core's
+* extraction, 50 samples at each of the four sign-off corners), hence the 150 mV bounds
 let op_ok = 1
 if vo > 999
   echo "offset: output at the end of evaluation not measured"

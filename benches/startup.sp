@@ -67,11 +67,14 @@ xdut vdd 0 inp inn refp refn vcm clk rstn pcen outp outn s2p s2n d1h d1l bhapre
 .control
 set num_threads=1
 * the output common modes are judged to 1 mV: with the sequencer's d_cosim ngspice sets trtol to
-* 1, which moved ota_main's output common mode by 36 mV; trtol 3 agrees with a reference at reltol
-* 1e-4 within 0.1 mV (docs/failures.md 41), as in the residue and technique benches. ota_sum's
-* output common mode rests on a floating node (VC) and needs reltol 1e-4 as well: at 1e-3 it
-* moved by up to 3 mV from one period to the next (this bench at tt, 10.6 against 22.5 minutes)
-set xtrtol=3
+* 1, which moved ota_main's output common mode by 36 mV (docs/failures.md 41). ota_sum's output
+* common mode rests on a floating node (VC) and needs reltol 1e-4: at 1e-3 it moved by up to 3 mV
+* from one period to the next (this bench at tt, 10.6 against 22.5 minutes). At reltol 1e-4 the
+* step control is no longer what limits the accuracy, so trtol is ngspice's usual 7: against 3
+* it took 0.6-0.75 times as long and moved the residue errors by 5 uV or less, the common modes
+* by 75 uV or less, and ota_sum's in its wake-up slot (cm_sum_pcen_mv, -481 mV at tt) by 0.45 mV
+* (this bench at tt and ff_hot, extraction of the 23:09 layout)
+set xtrtol=7
 option reltol=1e-4
 set wr_singlescale
 set wr_vecnames

@@ -3,11 +3,11 @@
 * IBM, IBS: NMOS drains that pull 20 uA out of the OTAs' diode-connected PMOS at those pins
 *   (19.5 uA at tt, 13.1 at ss_cold, 28.6 at ff_hot: a constant-gm current goes as 1/(mu*R^2)).
 * VCMX: 5/18 of VDD from a poly divider, buffered by a PMOS-LVT-input follower onto 4 pF.
-* VCMS: a diode-connected replica of one 6 um finger of an ota_sum input device (same L, 1/11 of
-*   its width at ~1/11 of its current) standing on a res_high_po that sets the tail's working Vds (~0.155 V); under the
-*   constant-gm current that drop scales like the tail's Vdsat. Decoupled by 4 pF.
+* VCMS: a diode-connected replica of six 6 um fingers of an ota_sum input device (same L, at about
+*   its current a finger) standing on a res_high_po that sets the tail's working Vds (~0.13 V at tt);
+*   under the constant-gm current that drop scales like the tail's Vdsat. Decoupled by 4 pF.
 * RSTN is not used: the start-up runs unconditionally (the port is kept for the common list).
-* Own current ~ 46 uA at tt, 64 uA at ff_hot (the IBM/IBS 40 uA is drawn through the OTAs).
+* Own current ~ 94 uA at tt, 135 uA at ff_hot (the IBM/IBS 40 uA is drawn through the OTAs).
 * Node names used by benches: VN, VP (reference gates), SU (start-up), VDIV.
 .subckt bias VDD VSS RSTN IBM IBS VCMX VCMS
 
@@ -45,15 +45,28 @@ XNS3 IBS VN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4
 XNS4 IBS VN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ---- VCMS: replica of ota_sum's input device and tail ----
-* 10 uA source: 2 unit PMOS (4/2) of the mirror
+* 60 uA source: 12 unit PMOS (4/2) of the mirror. The current sets how fast VCMS takes up the sum
+* banks' switching charge after reset: at 10 uA (~23 kohm on 4 pF) it drifted ~16 mV over ten slots
+* at tt, and ota_sum's tail current and output CM with it
 XPR1 VCMS VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XPR2 VCMS VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* input replica: one 6 um finger of ota_sum's XM1 (66/0.15, 11 fingers, ~105 uA) at ~1/11 of its
-* current: the same Vgs and body effect
-XNR VCMS VCMS RSR VSS sky130_fd_pr__nfet_01v8 w=6 l=0.15 ad=1.74 as=1.74 pd=12.58 ps=12.58
-* tail replica: 10 uA * 18.4 kohm = 0.184 V; the tail gets ~0.155 V (the replica runs at Vds = Vgs, the
-* pair at ~0.14 V: DIBL raises the pair's Vgs by ~30 mV); the tail's Vdsat ~ 0.085 V scales the same way
-XRR RSR VSS VSS sky130_fd_pr__res_high_po w=1 l=55.2
+XPR3 VCMS VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPR4 VCMS VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPR5 VCMS VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPR6 VCMS VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPR7 VCMS VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPR8 VCMS VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPR9 VCMS VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPR10 VCMS VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPR11 VCMS VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XPR12 VCMS VP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* input replica: six 6 um fingers of ota_sum's XM1 (90/0.25, 15 fingers) at ~10 uA a finger: the same
+* L, Vgs and body effect
+XNR VCMS VCMS RSR VSS sky130_fd_pr__nfet_01v8 w=36 l=0.25 nf=6 ad=6.09 as=6.09 pd=44.03 ps=44.03
+* tail replica: 60 uA * ~2.2 kohm = 0.135 V at tt; the tail gets 0.128 / 0.098 / 0.141 / 0.163 V at
+* tt / ss_cold / ss_hot / ff_hot (loop_sum operating point). More drop starves the NMOS cascodes at
+* the 0.48 V output at ff_hot, less the tail at ss_cold
+XRR RSR VSS VSS sky130_fd_pr__res_high_po w=2 l=13
 * decoupling: 4 x 1 pF MIM (the sum_bank top plates, 0.5 pF a side, connect during sampling)
 XCR1 VCMS VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 XCR2 VCMS VSS sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2

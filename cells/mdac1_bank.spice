@@ -36,6 +36,12 @@ XMSVFN BFN SV VINN VSS sky130_fd_pr__nfet_03v3_nvt w=32 l=0.5 ad=9.28 as=9.28 pd
 * --- evaluate: X to the OTA input (0.5 V): plain NMOS 16/0.15, ~110 ohm at ss_cold
 XMEXP TXP EV XP VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMEXN TXN EV XN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* --- cross-coupled dummies of the X switches, always off: the drawn switch couples its X side
+* to its plate (about 5 fF, strips and straps side by side) and the held bank's plates move
+* with the input while X is equalized; each dummy gives the other X side the same coupling, so
+* that the plates' motion reaches X as common mode only
+XMDXP TXP VSS XN VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
+XMDXN TXN VSS XP VSS sky130_fd_pr__nfet_01v8 w=16 l=0.15 ad=4.64 as=4.64 pd=32.58 ps=32.58
 * --- evaluate: Cf to OUT (0.6..1.2 V): native NMOS 32/0.5, the feedback path of the loop
 XMEFP BFP EV OUTP VSS sky130_fd_pr__nfet_03v3_nvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58
 XMEFN BFN EV OUTN VSS sky130_fd_pr__nfet_03v3_nvt w=32 l=0.5 ad=9.28 as=9.28 pd=64.58 ps=64.58

@@ -11,7 +11,8 @@
 * the pre-charging pair's Miller-side plates go.
 * ORST (and RSTN low) short OUTP-OUTN, XP-XN and the first-stage outputs V1P-V1N (R2); the
 * Miller pair is open then, so the whole OTA starts each evaluation balanced.
-* RSTN low also presets the CMFB charges (CTLS to VBPLF, outputs to VCM) (design review R5).
+* RSTN low also presets the CMFB charges (CTLS to VBPLF, outputs to VCM) and holds V1 at VM
+* (design review R5).
 * IBM: bias input, a diode-connected PMOS (V(IBM) ~ 0.6 V at tt); the bias cell sinks 20 uA out of it.
 * CTL, CTLS and VCFG, VCF: the two common-mode loops pass through the cell's edge (CMFB sense
 * node to the loads' gates, sink diode to the fold sinks' gates), so that the loop bench can break
@@ -108,8 +109,8 @@ XM3N OUTN CTL VDD VDD sky130_fd_pr__pfet_01v8 w=37.8 l=0.5 nf=21 ad=10.96 as=10.
 * Rz, res_high_po 0.35/2.8, in series with the pair's two on-switches (~0.5 + ~0.4 kOhm): with the
 * drawn core's OUT wiring (~0.5 pF a side) the first cut's 0.35/1.4 left 55.9-62.2 deg (loop
 * bench, 4 corners); 2.8 moves the zero onto the output pole, 61.7-68.9 deg
-XRZP V1P MP VSS sky130_fd_pr__res_high_po w=0.35 l=2.8
-XRZN V1N MN VSS sky130_fd_pr__res_high_po w=0.35 l=2.8
+XRZP V1P MP VSS sky130_fd_pr__res_high_po w=0.35 l=4.2
+XRZN V1N MN VSS sky130_fd_pr__res_high_po w=0.35 l=4.2
 * VM: the nominal first-stage output level, a copy of one sense finger (1/0.5) at its loop current
 * (10 uA, two IBM units), so that a pre-charged pair's Miller plates start where MP/MN sit
 XMVM VM IBM VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -176,4 +177,8 @@ XROPN OUTP RST VCM VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd
 XROPP OUTP RSTN VCM VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
 XRONN OUTN RST VCM VSS sky130_fd_pr__nfet_01v8_lvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 XRONP OUTN RSTN VCM VDD sky130_fd_pr__pfet_01v8_lvt w=6 l=0.35 ad=1.74 as=1.74 pd=12.58 ps=12.58
+* RSTN low: first-stage outputs to VM. No Miller pair is connected in reset, and without Cc the
+* first-stage CM loop has about 23 deg of margin and rings up; held at VM it keeps about 50 deg
+XRVP V1P RST VM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XRVN V1N RST VM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends ota_main

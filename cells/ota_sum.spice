@@ -68,12 +68,13 @@ XB4 NB2 IBS VDD VDD sky130_fd_pr__pfet_01v8 w=10.4 l=0.5 ad=3.02 as=3.02 pd=21.3
 XB4S NB2 PDN VBNC VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XB5 VBNC VBNC NRC VSS sky130_fd_pr__nfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRN NRC TAIL VSS sky130_fd_pr__res_high_po w=0.35 l=12
-* PMOS cascode bias: 60 uA through 3.2 kohm from VDD (load Vds 0.13 .. 0.27 V over the corners)
-* into a cascode replica (twelve 13 um fingers of the main cascode). The current is set by
-* wake-up: the cascode gates (~2.5 pF) are at VDD in PDN, and at 10 uA they took ~200 ns to come
-* down while the tail pulled both outputs to ~0.1 V
-XRP VDD PRC VSS sky130_fd_pr__res_high_po w=0.35 l=2.6
-XB6 VBPC VBPC PRC VDD sky130_fd_pr__pfet_01v8 w=156 l=0.5 nf=12 ad=22.62 as=22.62 pd=159.48 ps=159.48
+* PMOS cascode bias: 60 uA into one 13 um finger from VDD, at twelve times the main cascode's
+* density. The loads' Vds is the difference of the two Vsg, so it follows the PMOS devices over the
+* corners. An IR drop from VDD (60 uA through 3.2 kohm into a replica at the cascode's density) grew
+* with the fast, hot bias current and left the cascodes -15 mV of margin at the 1.32 V output at
+* ff with VDD 1.71 V and 85 C. The current is set by wake-up: the cascode gates (~2.5 pF) are at VDD
+* in PDN, and at 10 uA they took ~200 ns to come down while the tail pulled both outputs to ~0.1 V
+XB6 VBPC VBPC VDD VDD sky130_fd_pr__pfet_01v8 w=13 l=0.5 ad=3.77 as=3.77 pd=26.58 ps=26.58
 * 60 uA sink: 1.5 x the tail diode XB3; off with VNB in PDN
 XB7 VBPC VNB VSS VSS sky130_fd_pr__nfet_01v8 w=108 l=0.5 nf=18 ad=15.66 as=15.66 pd=113.22 ps=113.22
 * PDN pulls the PMOS cascode gates to VDD: no path from the loads to the outputs
@@ -98,15 +99,18 @@ XK1 SOP CKB CSPA VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.
 XK2 VCS CKB CSPB VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XK3 SON CKB CSNA VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XK4 VCS CKB CSNB VSS sky130_fd_pr__nfet_03v3_nvt w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* CK phase: Cs to VCM and IBS; LVT transmission gates (minimum size, ~2 kohm at ss_cold into 50 fF)
-XR1N CSPA CK VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XR1P CSPA CKB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XR2N CSNA CK VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XR2P CSNA CKB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XR3N CSPB CK IBS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XR3P CSPB CKB IBS VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
-XR4N CSNB CK IBS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XR4P CSNB CKB IBS VDD sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* CK phase: Cs to VCM and IBS; LVT transmission gates. Cs must be reset within the ~0.9 ns CK
+* pulse, and at full scale it holds +-0.42 V of the output swing, so the gates are sized for that
+* swing: minimum gates reset it only about half way, and the CM error then fell by ~0.7 a slot
+* instead of 1/3
+XR1N CSPA CK VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR1P CSPA CKB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR2N CSNA CK VCM VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR2P CSNA CKB VCM VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR3N CSPB CK IBS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR3P CSPB CKB IBS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XR4N CSNB CK IBS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XR4P CSNB CKB IBS VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ---- equalization while CK is high (0.9..2.0 ns, inside the gap: the ending bank is off at 0.3 ns,
 * the next connects at 2.5 ns). Without it the floating input island (the gates, ~60 fF a side)
@@ -136,11 +140,15 @@ XL2N PRE RSTN LNX VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2
 XL3N LNX PDNB LNY VSS sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XL4P PREB PRE VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XL4N PREB PRE VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* PDND: PDNB delayed by ~50 ns (136 kohm into a ~0.85 pF NMOS gate, two inverters), so that the
-* preset holds the outputs at VCM and VCS at IBS after wake-up until the bias nodes have settled;
+* PDND: PDNB delayed by ~140 ns (~410 kohm into a ~0.85 pF NMOS gate, two inverters), so that the
+* preset holds the outputs at VCM and VCS at IBS after wake-up until the bias nodes have settled
+* (the PMOS cascode gates come down from VDD only once the tail gate is up: ~90 ns at ss_cold);
 * power-down still presets at once through PDNB
-XRD PDNB PDNR VSS sky130_fd_pr__res_high_po w=0.35 l=133
+XRD PDNB PDNR VSS sky130_fd_pr__res_high_po w=0.35 l=400
 XCD VSS PDNR VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* PDN empties the delay at once: the RC alone filtered out the half-slot PDN pulse that follows the
+* RSTN release, and the preset then let go while the bias was still waking
+XRDP PDNR PDN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XL5P PDNRB PDNR VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XL5N PDNRB PDNR VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XL6P PDND PDNRB VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26

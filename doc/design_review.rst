@@ -2,8 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work (R1-R11), a second review of the plan put four
-further cases (P1-P4), and the review of the first landing found L1-L6 and four lesser faults
-(L7-L10). Each finding is entered once below, with the case that fails, its severity, what was
+further cases (P1-P4), the review of the first landing found L1-L6 and four lesser faults
+(L7-L10), and the runs on the drawn core's extraction found D1-D8. Each finding is entered once below, with the case that fails, its severity, what was
 changed, and the bench, row, fault or run that covers it. Severity is B where the fault blocks
 a row of the specification, O where it opens a hole in a check, and L where it is a fault of
 limits, errors or mode changes. The figures themselves are in the README's table, each with the
@@ -183,3 +183,59 @@ run that made it; the design failures met on the way are in docs/failures.md.
      - The reset test runs on the flow's netlist with four-state cell models (not built yet,
        signoff/pending); the bias cell's comment gives the measured current.
      - Reset test: pending. XS2: transient of the bias cell at four corners.
+   * - D1
+     - In each bank the X switch ran its top-plate strap between its two X straps across the
+       channel: 16.7 fF from X to every bank's top plate, err_mv 7.18 mV at tt on the extraction.
+     - B
+     - The X tracks at the bottom of the channel, next to the devices (docs/failures.md 57, 60).
+     - Residue bench on the extraction at every corner: rows residue_error, residue_memory_neg.
+   * - D2
+     - A held bank's top plates move with the next input and the OUT reset while EQ shorts X, and
+       the X switch's own drain-to-source coupling (4.5 fF) takes that charge off X: 2.6 mV.
+     - B
+     - A cross-coupled, always-off dummy of the X switch in each bank (cells/mdac1_bank.spice),
+       drawn beside the switch (docs/failures.md 61).
+     - Residue bench on the extraction at every corner: rows residue_error, residue_memory,
+       residue_memory_neg.
+   * - D3
+     - The top plate of the P half coupled 1.08 fF to OUTP and 0.19 fF to OUTN, an extra feedback
+       capacitor on one side (about 0.2 % of gain).
+     - B
+     - Top-plate tracks next to the capacitors, Cf's output switch away from the X devices, the
+       banks' P and N tracks spanning alike (docs/failures.md 62).
+     - Residue bench on the extraction at every corner: row residue_error.
+   * - D4
+     - With no Miller pair connected (reset, and the technique bench's lone OTA) ota_main's
+       first-stage CM loop has about 23 deg and rings: 2 of 200 offset samples failed their
+       operating-point bound, and steer_pct read an unsettled transfer.
+     - B, O
+     - ota_main holds V1 at VM while RSTN is low (XRVP, XRVN); the lone OTA of the technique bench
+       carries its Miller capacitors (docs/failures.md 59, 73).
+     - Offset bench, 50 samples at every corner (rows offset_op, ota_offset); technique bench
+       (steer_pct).
+   * - D5
+     - ota_sum's output CM came back by about x0.7 a slot after reset (refresh gates too small, the
+       preset released by the sequencer's half-slot PDN pulse after RSTN, VCMS drifting).
+     - B
+     - Larger refresh gates, a preset hold that the PDN pulse resets, a stiffer VCMS replica at
+       the pair's length (docs/failures.md 64-66). The sequencer's PDN pulse stays.
+     - Rows residue_cm and residue26_cm.
+   * - D6
+     - ota_sum saturated at the crossings with a low supply at fast and hot (-14.7 mV), and
+       loop_sum's operating point failed at ff_cold.
+     - L
+     - PMOS cascode bias from a VDD-referred replica, load and preset re-balanced
+       (docs/failures.md 67-69).
+     - ``make crossings`` (docs/crossings.md) and the ota_sum and loop_sum rows at every corner.
+   * - D7
+     - With the loads of the final extraction the loop's margin fell to 57.3 deg at ff_hot.
+     - B
+     - A VSS track between V1P and V1N, Rz 0.35/4.2 (docs/failures.md 63).
+     - Loop bench at every corner: rows phase_margin, phase_margin_schematic.
+   * - D8
+     - The whole sign-off took 73.5 minutes against the 45-minute target.
+     - O
+     - The startup bench at trtol 7, the technique bench two slots shorter, the comparator's runs
+       25 ns shorter, with figures within a few uV (docs/failures.md 71-74).
+     - Bench times printed by ``make test``; signoff/pending while over the target.
+

@@ -12,8 +12,8 @@ array set size {
     IR1P  {0.84 0.15 1} IR1N {0.42 0.15 1} NOP  {10 0.15 2}   NON  {4 0.15 1}
     IEP   {6 0.15 2}    IEN  {3 0.15 1}    EON  {9 0.15 3}    EOP  {18 0.35 3}
     EX    {1.5 0.15 1}  EM   {8 0.5 1}     DM1  {4 0.5 1}     RCT  {1 0.15 1}
-    RON   {3 0.15 1}    ROP  {6 0.35 1}
-    RF    {0.35 27 1}   RZ   {0.35 2.8 1}  RCN1 {0.35 96.5 3} RCN2 {0.35 270.2 9}
+    RON   {3 0.15 1}    ROP  {6 0.35 1}    RV   {2 0.15 1}
+    RF    {0.35 27 1}   RZ   {0.35 4.2 1}  RCN1 {0.35 96.5 3} RCN2 {0.35 270.2 9}
     C1    {3.2 3.2}     C2   {6.3 6.3}
     BSX   {16 0.15 2}   BSV  {32 0.5 4}    BEX  {16 0.15 2}   BEF  {32 0.5 4}
     BER   {32 0.5 4}    CS   {15.66 15.66}
@@ -80,9 +80,11 @@ set ota_devices [subst {
     {input_pair}
     {XEXP EX $nfet XP EQ XN VSS}
     {XEXN EX $nfet XN EQ XP VSS}
+    {XRVP RV $nlvt V1P RST VM VSS}
     {XDM1P DM1 $nnat V1P EQB V1P VSS}
     {XEM EM $nnat V1P EQ V1N VSS}
     {XDM1N DM1 $nnat V1N EQB V1N VSS}
+    {XRVN RV $nlvt V1N RST VM VSS}
     {XEON EON $nlvt OUTP EQ OUTN VSS}
     {XEOP EOP $plvt OUTP EQB OUTN VDD}
     {XIEN IEN $nfet EQ EQB VSS VSS}
@@ -120,18 +122,20 @@ set pair_sides [subst {
 set bank_devices [subst {
     {XMSVSP BSV $nnat BSP SV VINP VSS}
     {XMSVFP BSV $nnat BFP SV VINP VSS}
+    {XMEFP BEF $nnat BFP EV OUTP VSS}
     {XMEPP BER $nnat BSP EP REFP VSS}
     {XMEMP BER $nnat BSP EM REFN VSS}
     {XMEZP BER $nnat BSP EZ VCM VSS}
-    {XMEFP BEF $nnat BFP EV OUTP VSS}
     {XMSXP BSX $nfet TXP SX VCMX VSS}
     {XMEXP BEX $nfet TXP EV XP VSS}
+    {XMDXP BEX $nfet TXP VSS XN VSS}
+    {XMDXN BEX $nfet TXN VSS XP VSS}
     {XMEXN BEX $nfet TXN EV XN VSS}
     {XMSXN BSX $nfet TXN SX VCMX VSS}
-    {XMEFN BEF $nnat BFN EV OUTN VSS}
     {XMEZN BER $nnat BSN EZ VCM VSS}
     {XMEMN BER $nnat BSN EM REFP VSS}
     {XMEPN BER $nnat BSN EP REFN VSS}
+    {XMEFN BEF $nnat BFN EV OUTN VSS}
     {XMSVFN BSV $nnat BFN SV VINN VSS}
     {XMSVSN BSV $nnat BSN SV VINN VSS}
 }]
@@ -164,7 +168,7 @@ set track_pitch 0.8
 set capacitor_space 3.0
 set capacitor_clearance 2.2
 # the bank array's pitch: a bank's switches span four units
-set bank_pitch 21.6
+set bank_pitch 23.4
 
 # SECTIONS
 # instance, its devices and capacitors, its ports as connected (local global ...); nets not
@@ -189,14 +193,17 @@ set sections [list \
 
 # TRACKS
 # bottom (next to the devices) to top (next to the capacitors); "-" is an empty track. Straps
-# rise to their own track and capacitor leads come down to theirs, so the X tracks at the top
-# are crossed by no strap but their own. A net named again above its own track is a shield,
-# joined to it at both ends of the channel.
+# rise to their own track and capacitor leads come down to theirs. The X tracks lie next to the
+# devices: with X at the top, each bank's X switch ran its top-plate strap between its two X
+# straps across the whole channel (17 fF of X to top plate, 7 mV of residue error). Straps that
+# cross X cross XP and XN alike. A net named again above its own track is a shield, joined to it
+# at both ends of the channel.
 set tracks {
+    VSS - XP - VSS - XN - VSS -
     VDD IBM VBN RA VCN RB VCP VBT TAIL TP TN VCF VBPL VBPLF - EQB - NO1 RST RSTN EQ ORST CK CKB
     SX SV EV EP EM EZ PO POB PS SOP SON VM INP INN REFP REFN VCMX CTL AP BP AN BN
-    COP CON CMP CMN FP FN - V1P - V1N - MP - MN - VCM - BSP - BSN - BFP OUTP - OUTN BFN -
-    VSS - TXP - VSS - TXN - VSS - XP - VSS - XN - VSS
+    COP CON CMP CMN FP FN - V1P - VSS - V1N - MP - MN - VCM - BSP - BSN - BFP OUTP - VSS - OUTN BFN -
+    VSS - TXP - VSS - TXN - VSS
 }
 array set track_height {VDD 2.0 VSS 2.0}
 
@@ -463,7 +470,7 @@ foreach section $sections {
         lassign $capacitor name key
         set width [expr {$width + max([u $pitch], [u [lindex $size($key) 0]] + [u $capacitor_space])}]
     }
-    if {$pitch && $x - $start > $width} { error "$instance: the devices are wider than the capacitor array" }
+    if {$pitch && $x - $start > $width} { error "$instance: the devices are wider than the capacitor array ([um [expr {$x - $start}]] > [um $width])" }
     set x [expr {max($x, $start + $width)}]
     lappend section_spans [list $instance $start $x]
     puts "section $instance from [um $start] to [um $x]"
@@ -534,6 +541,32 @@ foreach p $pins {
         dict set spans $net [list $px $px]
     }
 }
+# The P and N tracks of the banks' pairs span alike, so that every strap or lead that crosses one
+# crosses the other: a crossing then couples both halves equally. The OTA's own pairs keep their
+# short tracks (V1 is a pole of the loop).
+set pairs {XP XN TXP TXN BSP BSN BFP BFN OUTP OUTN INP INN REFP REFN}
+dict for {net span} $spans {
+    set local [track_of $net]
+    set at [lsearch -exact $pairs $local]
+    if {$at < 0 || $at % 2} continue
+    set partner [string replace $net end-[expr {[string length $local] - 1}] end [lindex $pairs [expr {$at + 1}]]]
+    if {![dict exists $spans $partner]} continue
+    lassign $span x0 x1
+    lassign [dict get $spans $partner] x2 x3
+    set union [list [expr {min($x0, $x2)}] [expr {max($x1, $x3)}]]
+    dict set spans $net $union
+    dict set spans $partner $union
+}
+
+# X reaches back over the OTA's P half too, so that OUTP's straps cross it as often as OUTN's:
+# with X starting at the input pair, only the N half's output straps crossed it (X 1.94 fF to
+# OUTN against 0.71 to OUTP, a negative share of Cf: +0.13 % of gain)
+set ota_start [lindex [lsearch -index 0 -all -inline $section_spans xota] end 1]
+foreach net {XP XN} {
+    lassign [dict get $spans $net] x0 x1
+    dict set spans $net [list [expr {min($x0, $ota_start)}] $x1]
+}
+
 set taken [dict create]
 dict for {net span} $spans {
     set name [track_of $net]

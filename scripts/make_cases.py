@@ -13,11 +13,14 @@ from pathlib import Path
 import numpy as np
 
 RESET_SLOTS = 3          # slots with RSTN low at the start of every bench
-WARMUP = 6               # technique: slots before the first counted sample
+WARMUP = 6               # technique: slots before the first counted sample. The banks rotate
+                         # modulo 3, 2 and 4: a warm-up of 3 put the counted samples on other
+                         # banks and moved single steps by up to 1.3 mV (extraction, tt)
 RESIDUE_WARMUP = 8       # residue: slots before the first counted sample; RSTN presets both OTAs'
                          # CMFB charges, and the startup bench shows every residue within 1.2 mV
                          # from slot 8 (row startup)
-TAIL_SLOTS = 3           # slots after the last sample until its residue is held
+TAIL_SLOTS = 2           # technique: slots from run A's last sample to the second reset (its
+                         # residue is on OUT at the end of the second)
 VCM = 0.9
 T_MOVE = 5e-9            # input change after the slot start
 T_RAMP = 2e-9
@@ -54,13 +57,15 @@ def pwl(values, slot):
         prev = v
     return pts
 
-def write_case(name, values, slot, warmup, runs=1, nslots_param=False):
-    """values: the input of each slot from slot 0, warm-up included. runs = 2: the sequence
-    twice, the second after another reset of RESET_SLOTS slots that starts TAIL_SLOTS after the
-    first run's last sample (the technique bench's two modes)."""
+def two_runs(values):
+    """The sequence twice, the second after another reset of RESET_SLOTS slots that starts
+    TAIL_SLOTS after the first run's last sample (the technique bench's two modes)."""
     values = list(values)
-    if runs == 2:
-        values = values + [0.0] * (TAIL_SLOTS + RESET_SLOTS) + values
+    return values + [0.0] * (TAIL_SLOTS + RESET_SLOTS) + values
+
+def write_case(name, values, slot, warmup, runs=1, nslots_param=False):
+    """values: the input of each slot from slot 0, warm-up included; runs = 2: two_runs."""
+    values = two_runs(values) if runs == 2 else list(values)
     out = Path(__file__).resolve().parent.parent / "tests" / "cases"
     out.mkdir(parents=True, exist_ok=True)
     seq = out / f"{name}_sequence.txt"

@@ -1,5 +1,6 @@
 """Figures of the technique bench (benches/technique.sp) from technique.dat: run A (PCEN = 1)
-from slot 3 tslot, run B (PCEN = 0, the load reset to VCM) from slot 27 tslot.
+from slot RESET_SLOTS, run B (PCEN = 0, the load reset to VCM) from slot 2 RESET_SLOTS + NSLOTS
++ TAIL_SLOTS, as the bench echoes them. Both runs must have had the same input, sample by sample.
 
 Sample s evaluates in slot s + 2. Its evaluation starts at the end of that slot's gap (GAPL
 falling through VDD/2) and ends at the end of the slot.
@@ -19,12 +20,13 @@ falling through VDD/2) and ends at the end of the slot.
 import numpy as np
 
 from benchdata import at, decision, echoed, figure, read_wrdata, require_gate_monitor, run_dir
-from make_cases import RESET_SLOTS, TAIL_SLOTS, WARMUP
+from make_cases import WARMUP
 from settling import pair_transfer, peak_abs, settling_time, steering
 
 VREF = 0.6
 TOL = 1.2e-3
 K_IN, K_REF = 3.2, 1.8     # sum_bank: Cin : Cref : Csum = 16 : 9 : 5
+SAME_INPUT = 1e-3          # V, between the two runs' inputs of one sample
 
 
 def gap_end(t, gapl, t_from, half):
@@ -38,6 +40,15 @@ def gap_end(t, gapl, t_from, half):
     return t[k] + (t[k + 1] - t[k]) * (gapl[k] - half) / (gapl[k] - gapl[k + 1])
 
 
+def inputs_differ(vin_a, vin_b, tol=SAME_INPUT):
+    """Indices of the samples whose inputs differ by more than tol between the two runs."""
+    a = np.asarray(vin_a, dtype=float)
+    b = np.asarray(vin_b, dtype=float)
+    if a.size == 0 or a.shape != b.shape:
+        raise ValueError("the two runs need the same number of samples")
+    return np.nonzero(np.abs(a - b) > tol)[0]
+
+
 def figures(w, T, n, first_slot, pair):
     t = w["time"]
     half = 0.5 * np.max(w["v(xdut.gapl)"])
@@ -45,7 +56,7 @@ def figures(w, T, n, first_slot, pair):
     x = w["v(xdut.xp)"] - w["v(xdut.xn)"]
     out = w["v(outp)"] - w["v(outn)"]
     so = w["v(xdut.sop)"] - w["v(xdut.son)"]
-    steps, peaks, settles, sum_errs, steers = [], [], [], [], []
+    steps, peaks, settles, sum_errs, steers, vins = [], [], [], [], [], []
     for s in range(WARMUP, n):
         ts = t0 + (s + 2) * T
         te = gap_end(t, w["v(xdut.gapl)"], ts, half)
@@ -59,8 +70,9 @@ def figures(w, T, n, first_slot, pair):
         tp = t0 + (s + 2) * T - 0.1e-9
         d = int(decision(at(t, w["v(xdut.dh)"], tp), at(t, w["v(xdut.dl)"], tp), half))
         sum_errs.append(abs(at(t, so, tp) - (K_IN * vin - K_REF * d * VREF)))
+        vins.append(vin)
     return (1e3 * max(steps), 1e3 * max(peaks), 1e9 * max(settles), 1e3 * max(sum_errs),
-            steps, settles, 100 * max(steers))
+            steps, settles, 100 * max(steers), vins)
 
 
 def main():
@@ -68,12 +80,18 @@ def main():
     require_gate_monitor(rd)
     T = echoed(rd, "tslot")
     n = int(round(echoed(rd, "nslots")))
+    reset = int(round(echoed(rd, "reset_slots")))
+    tail = int(round(echoed(rd, "tail_slots")))
     w = read_wrdata(rd / "technique.dat")
     # the ramp's input at the simulator's time points, less repeated points
     vd, first = np.unique(w["pair_vd"], return_index=True)
     pair = pair_transfer(vd, w["pair_id_p"][first], w["pair_id_n"][first])
-    pc = figures(w, T, n, RESET_SLOTS, pair)
-    rs = figures(w, T, n, 2 * RESET_SLOTS + n + TAIL_SLOTS, pair)
+    pc = figures(w, T, n, reset, pair)
+    rs = figures(w, T, n, 2 * reset + n + tail, pair)
+    bad = inputs_differ(pc[7], rs[7])
+    if bad.size:
+        raise SystemExit(f"samples {list(bad + WARMUP)} differ in input between the two runs: "
+                         "tests/cases/technique_input.sp and the bench's slots disagree")
     for k, (a, b, c, d) in enumerate(zip(pc[4], pc[5], rs[4], rs[5])):
         print(f"# sample {k + WARMUP:2d}  step {a*1e3:7.2f} mV  settle {b*1e9:6.2f} ns"
               f"   reset: step {c*1e3:7.2f} mV  settle {d*1e9:6.2f} ns")

@@ -16,8 +16,8 @@ figure is the residue error.
 Every block is on transistors and the IP does its job at every corner on the schematic. The
 MDAC1 core (ota_main, its three banks and its four Miller pairs, cells/mdac1_core.spice) is drawn
 by a Magic script (layout/mdac1_core.tcl, `make layout`), passes DRC and LVS, and the residue
-benches simulate its extraction; on that extraction the residue rows are still missed (see the
-table and `signoff/pending`).
+benches simulate its extraction. On that extraction the residue error is met at every corner;
+what is still missed is listed, with its figure, in `signoff/pending`.
 
 ![MDAC1 core layout](docs/mdac1_core.png)
 
@@ -67,6 +67,16 @@ core's children alone (loop, noise, with the extraction's bus loads), are schema
   6ada998, the same circuits and benches as run C, for the per-corner figures of those benches
   (run C's run folders were emptied by the faults-only run).
 - **run E**: residue at tt on the extraction with tstep 1 ns (commit 030f435's tree), for power.
+- **run G**: `signoff sim signoff/bhapre.toml residue`, `... startup`, `... loop` and `... noise`
+  at tt, ss_cold, ss_hot and ff_hot on the tree of the commit that brought the cross-coupled X
+  dummies (the final layout, extracted), and `signoff run signoff/mdac1_core.toml --only spec`.
+  Residue: err_mv 0.351 / 0.346 / 0.292 / 0.589 mV, mem_mv_per_v -0.060 / -0.030 / -0.069 /
+  -0.067, held_diff_mv 0.197 / 0.189 / 0.187 / 0.072, output CM moves (ota_main) -0.30 / -1.15 /
+  -2.89 / -0.21 mV and (ota_sum) 0.04 / 0.12 / 0.15 / -0.05 mV, power 2.34 mW at tt. Startup:
+  first_ok_slot 4 / 9 / 8 / 6. Loop: pm_deg 60.3 to 68.6 (60.3 at ff_hot), v1cm 76.2 to 85.7;
+  noise allows 59.15 to 60.03 dB. core_gain_error 0.134 / 0.119 / 0.169 % at tt / ss_cold /
+  ff_hot. The rows of the table below that name runs C, S and E were not rerun on this tree
+  except through the sign-off of `.ci/run`.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | netlist | state |
 |---|---|---|---|---|---|---|---|

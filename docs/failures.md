@@ -448,3 +448,194 @@ still missed after three recorded attempts says so.
     0.35/1.4 to 0.35/2.8 (ota_main and the layout's size table): 64.6 / 68.9 / 68.0 / 61.7 deg at
     tt / ss_cold / ss_hot / ff_hot (loop bench, the per-corner block runs of the README); DRC and
     LVS pass on the new layout.
+59. **The offset bench's output common mode at the end of its third slot ran out to 1.055 and 1.129
+    V at ff_hot (2 of 200 mismatch samples, sign-off run of commit 030f435) and to 1.061 V at the
+    crossing ff_cold (nominal devices), against the 150 mV bound of offset_op.** Cause: while RSTN
+    is low no Miller pair is connected (logic/seq.sv holds every enable at 0 in reset, so the top
+    does the same), and without Cc ota_main's first-stage CM loop (V1, the sense fingers, VBPL,
+    VCF, the fold sinks) has no dominant pole of its own. In the reset configuration (loop bench
+    patched to RSTN low, every bank and pair open, schematic) it has 22.6 deg at 135 MHz at tt and
+    22.4 deg at 147 MHz at ff_hot, and in the transient it rings up through the reset: on the
+    extraction of the layout of note 60 at ff_hot (nominal) VBPL swings 0.51-0.85 V and V1 CM 0.55-1.09
+    V by the end of the 48 ns reset, and the schematic core grows the same way. RSTN then rises at
+    a random point of that swing, the CMFB charges are left off their preset, and the output CM
+    comes back by about 0.45 a slot (ff_hot sample 15: 1.143, 1.011, 0.938, 0.902 V at the ends of
+    slots 1 to 4, and 0.877 V settled). The figure even hangs on the phase of the ringing: the same
+    sample ends slot 2 at 0.936 V with a 1 ns time-step limit instead of 0.5 ns, and four samples
+    at ss_cold and ff_hot moved by up to 75 mV that way. The bench's one warm-up slot is too few
+    for the worst samples, and which samples fail moves with any change of the layout: the same
+    bench on the extraction of the layout of note 60 passes every sample (output CM 0.820-1.012 V over
+    the four corners, ff_cold 0.874 V). Fix (ota_main XRVP/XRVN, drawn in the core): two LVT NMOS
+    2/0.15 tie V1P and V1N to VM while RST is high, so that the
+    first-stage CM is held at its nominal level through the reset and the loop sees the 0.6 pF of
+    VM. Tried first on a patched copy of the extraction (offset bench, same samples and seeds): the
+    ringing is gone (V1 CM steady from 16 ns), the 1 ns and 0.5 ns time-step limits agree within
+    0.1 mV of output CM, the output CM at the end of slot 2 is within about 15 mV of its settled
+    value, ff_hot sample 15 ends at 0.872 V instead of 1.011 V, and every sample passes at the four
+    corners (0.821-0.989 V; 0.867 V at ff_cold, nominal). The mismatch that is left is the CMFB's
+    own static error (sigma 27-37 mV a corner). On the loop bench (schematic, patched) the reset
+    configuration's first-stage CM loop then has 51.0 / 53.6 / 53.2 / 50.2 deg at tt / ss_cold /
+    ss_hot / ff_hot (22.6 / 23.3 / 23.7 / 22.4 without the switches), and the evaluation
+    configuration is unchanged (pm_deg 64.46 / 68.79 / 67.91 / 61.64 against 64.55 / 68.88 / 68.00
+    / 61.73).
+60. **Drawing the X straps apart cut the extracted residue error from 7.18 to 2.60 mV at tt, not
+    below 1.2 (residue bench at tt on the extraction).** The X tracks moved from the top of the
+    channel to the bottom, next to the devices, so that the X switch's two X straps end a few um
+    up and its top-plate strap no longer runs between them across the channel: XP to each bank's
+    TXP fell from 16.7 to 4.5 fF (XN to TXN 17.4 to 5.2 fF), err_mv 7.18 to 2.60, mem_mv_per_v
+    -6.7 to -2.23, held_diff_mv 0.207 to 0.197. The 4.5 fF that is left is mostly the switch
+    itself: a copy of the layout with the X straps of the banks left off the drawing gave 1.33 fF
+    between each X strip and the top-plate strip (2.7 fF a switch). Attempt 1 of the extracted
+    residue error; notes 61 and 62 follow it.
+61. **The held bank's top plate moves while X is equalized (residue bench at tt on the extraction
+    of note 60, the held bank's plates saved in a copy of the deck).** Through its hold slot a bank
+    floats, and its top plates move apart by -75 to +100 mV: by the charge of its own sampling
+    edge, by the next input through the bottom-plate switches' own coupling (BSP and BFP to INP,
+    9 to 15 fF), and by the OUT reset through Cf's bottom plate (BFP to OUTP, 10 to 24 fF). EQ
+    shorts XP to XN at the end of that slot, so the charge that the X switch's drain-to-source
+    coupling took from the displaced plate leaves X, and it is missing when the bank evaluates:
+    the error follows the step from the held sample to the next input (about 2.5 mV per volt).
+    Attempt 2 did not help: the bottom plates' tracks next to X cut BFP to OUTP from 24 to 9.7 fF
+    and BSP to INP from 15 to 9 fF, and err_mv stayed 2.60 (mem_mv_per_v -1.94). Fix: a
+    cross-coupled dummy of the X switch in each bank (cells/mdac1_bank.spice XMDXP/XMDXN, always
+    off, drawn beside the switches), which gives each X side the same coupling to the other
+    side's plate, so that a plate's motion reaches X as common mode only. With the dummies'
+    couplings added to the extracted netlist: err_mv 2.13, mem_mv_per_v -0.09; with them drawn
+    (bank pitch 21.6 to 23.4 um, XP to TXP and to TXN 4.56 fF each, XN 5.27 fF each): err_mv 1.92,
+    mem_mv_per_v -0.01.
+62. **With the dummies drawn the extracted residue error was still 1.92 mV at tt, a gain error
+    of about 0.2 % with the memory gone (residue bench at tt, extraction of the layout of note
+    61).** Runs with chosen couplings of the extracted netlist split into two capacitors to ground
+    (dummies' couplings in the netlist, residue at tt): every coupling 0.21 mV; those touching a
+    bank's plates 0.33; those touching X 2.06; those touching OUT 0.95; a top plate to nets other
+    than X and the banks' own plates 0.47; a top plate to its bottom plates 2.06; a bottom plate
+    to other nets 1.92. Cause: TXP coupled 1.08 fF to OUTP and 0.19 fF to OUTN, and TXN 0.74 fF
+    to OUTN: with the top-plate tracks near the devices the capacitors' leads ran down the whole
+    channel over the P half's OUTP and INP straps, and Cf's output switch (OUTP straps) sat next
+    to the X devices. Fix: top-plate tracks back next to the capacitors (short leads), Cf's output
+    switch at the outer end of the reference switches, and the P and N tracks of the banks' pairs
+    spanning alike: every top plate couples 0.19 fF to OUTP and to OUTN. Residue bench on that
+    extraction (Rz 0.35/2.8, the earlier ota_sum): err_mv 0.43 / 0.43 / 0.33 / 0.63 mV and
+    mem_mv_per_v -0.19 / -0.16 / -0.13 / -0.19 at tt / ss_cold / ss_hot / ff_hot. held_diff_mv
+    stayed 0.18-0.19 at tt, ss_cold and ss_hot (0.07 at ff_hot), and it was 0.18 with every
+    coupling split too, so its cause is not a coupling; it is open.
+63. **phase_margin fell to 57.3 deg at ff_hot on the loop bench once its wire loads were taken
+    from the extraction of the layout of note 62 (V1 122 / 134 fF with 20 fF between V1P and V1N,
+    against 90 fF; OUT 535 / 527 fF).** Cause: more load on the first stage's outputs lowers the
+    second pole. Rz alone did not reach 60 deg at ff_hot: lengths of 2.8, 4.2, 5.6 and 7.0 um (0.35
+    um wide) gave 57.3, 59.6, 58.1 and 53.6 deg. Fix: a VSS track between the V1P and
+    V1N tracks (V1P to V1N 20 to 5.9 fF) and Rz 0.35/4.2 (ota_main and the layout's size table):
+    pm_deg 60.1 at ff_hot, 60.1 to 68.4 over the four corners, main_v1cm_phase_margin 76.2 to 85.7
+    deg, noise_sndr 59.16 to 60.04 dB (loop and noise benches at the four corners, loads of that
+    extraction).
+64. **ota_sum's CMFB took its output common mode back by only ~0.73 a slot, against the 1/3 that
+    its capacitors promise (block bench of ota_sum with bias, sum banks and MDAC2 loads, the top's
+    reset sequence and VCMS held by a source, tt: output CM errors 18, 10.3, 7.6, 5.5, 3.9, 2.8 mV
+    at the ends of slots 1..6).** Cause: the refresh gates of Cs were of minimum size, about
+    3 kohm each (two in series with the 150 fF capacitor), while Cs holds the output's half swing
+    (+-0.42 V at full scale) as well as the CM charge. In the ~0.9 ns CK pulse Cs was reset only
+    about half way (at tt the P-side Cs went from -0.53 V to -0.34 V against its -0.105 V
+    reference), so each slot removed only part of the CM error. Doubling Cs made it slower still.
+    Fix: refresh gates NMOS-LVT 2/0.15 and PMOS-LVT 4/0.35. The same block bench then settles the
+    CM within 0.05 mV of its final value from the third slot after the preset lets go.
+65. **ota_sum's preset let go while its bias was still waking after the RSTN release (same block
+    bench, tt: output CM 0.36 V at the end of slot 0, then 0.99 V, 62 mV above its settled value).**
+    Cause: the sequencer holds PDN high for the half slot between the RSTN release and slot 0
+    (logic/seq.sv: pdn = !on_r until the first SEQCK). That pulse powers ota_sum down (tail gate
+    to 0, PMOS cascode gates to VDD), but PDND, an RC delay of PDNB, never fell during a 26 ns
+    pulse, so the preset ended as soon as PDN fell. The tail then woke while the PMOS cascodes were
+    still off, the outputs fell towards ground, and the CMFB charge was lost. Fix: an NMOS (XRDP)
+    empties the delay whenever PDN is high, and the delay is ~140 ns (res_high_po 0.35/400), since
+    the PMOS cascode gates come down only once the tail gate is up, which takes ~90 ns at ss_cold
+    (PDND rises 137 ns after PDN falls at ss_cold and 146 ns at ff_hot in the block bench).
+66. **The bias cell's VCMS drifted by ~16 mV over the first ten slots after reset (block bench, tt:
+    0.863 V at slot 0 to 0.847 V, ~0.75 a slot), which moved ota_sum's tail current and its output
+    CM by ~10 mV over the same slots (0.6 mV still left at the first counted sample).** Cause: the
+    sum banks' switching draws charge from VCMS each slot, and the replica's output resistance
+    (1/gm of the 10 uA input replica plus the 18.4 kohm tail replica, ~23 kohm) on 4 pF of
+    decoupling is a ~100 ns time constant. Fix: the replica runs at 60 uA (twelve mirror units)
+    with six 6 um fingers and a 2.5 kohm tail replica (~3 kohm, ~20 ns), and its input fingers now
+    have the input pair's L of 0.25 (they had 0.15). VCMS then holds within 0.2 mV from slot 0 at
+    tt.
+67. **The VCMS replica at L = 0.25 with the old drop raised ota_sum's tail by ~45 mV and cost the
+    NMOS cascodes their margin (ota_sum bench, a private copy of the project, replica 60 uA on
+    3.07 kohm: sat_margin_mv -9.5 at ff_hot, the NMOS cascodes at the 0.48 V output; idd 626 uA).**
+    Cause: at the same drop the L = 0.25 replica's larger Vgs lifts VCMS, and the tail's drain
+    with it. Fix: the tail replica's drop is cut to ~0.15 V at tt (res_high_po 2/13.0): 67.1 /
+    57.5 / 58.1 / 63.7 mV at tt / ss_cold / ss_hot / ff_hot.
+68. **ota_sum's CMFB preset puts VC at IBS, but the loads balance the tail 19-31 mV above that
+    (loop_sum operating point with the new VCMS replica: output CM 22.1 / 31.3 / 27.3 / 18.9 mV
+    above VCM at tt / ss_cold / ss_hot / ff_hot; 51 mV at ff_cold in the crossing run of
+    docs/crossings.md, which failed loop_sum_op there).** Cause: the fixed load (7.25 x XB1) and the
+    tail (8.25 x XB3) are ratioed to their diodes, but at their own Vds the tail loses more current
+    than the loads, so VC must sit above IBS. Every preset then leaves the CMFB a step to take up
+    (VC moves ~20 mV, the output CM about 2.3 times more through the sense divider). Attempts: 28
+    fingers of 13 um (-3.4 %) brought the offset to 1-14 mV but left the NMOS cascodes 47.9 mV at
+    ff_hot, since a lower output CM takes the low output to 0.46 V; 29 fingers of 12.8 um (-1.5 %)
+    gave 14.5 / 23.6 / 18.8 / 11.0 mV (14.2 at ff_cold) with every ota_sum row met. Not kept: with
+    the PMOS cascode bias of 69 the 12.8 um load left the NMOS cascodes 49.0 mV at ff_hot, so the
+    load is 29 x 13 um again; the offset is 16.1 / 28.0 / 21.6 / 9.4 mV, 14.3 at ff_cold and 39.7
+    at ss_cold_lowrc, and the step it leaves is taken up by the CMFB within the warm-up.
+69. **ota_sum's PMOS cascodes had -14.7 mV of margin at the 1.32 V output at ff_hot_lowvdd (ff,
+    1.71 V, 85 C, low RC; crossing run of docs/crossings.md), 18.5 mV with the cells of 64-68.**
+    Cause: the loads' Vds was an IR drop, 60 uA through 3.2 kohm from VDD into a replica at the
+    cascode's density. The constant-gm current is largest at fast and hot, so the drop (0.13-0.27 V
+    over the corners) left the cascodes too little of a 1.71 V supply. Fix: the replica XB6 is one
+    13 um finger from VDD at twelve times the cascode's density, with no resistor, so the loads' Vds
+    is a difference of two PMOS Vsg. Wider replicas left too little for the loads (two fingers:
+    ota_sum_saturation 19.6-27.6 mV at every corner; three and four: negative). ota_sum bench, cells
+    of the final version: 66.3 / 57.1 / 63.0 / 55.6 mV at tt / ss_cold / ss_hot / ff_hot, and 70.4
+    / 72.6 / 62.6 / 61.0 mV at ff_hot_lowvdd / ss_cold_lowrc / ff_cold / ff_hot_highrc.
+70. **residue_cm read 1.04 mV at ss_cold with ota_sum settled (residue bench, schematic core, a copy
+    with the cells of 64-68 at 29 x 12.8 um: cm_sum_mv -1.036, cm_main_mv 0.494).** Cause: at the
+    default reltol the output CM at one instant scatters by about +-1 mV from sample to sample at
+    ss_cold (docs/failures.md 56). The differences between sample s and s + 16 are -1.0, -0.3,
+    -0.2, +0.7, +0.4 mV for s = 8..12, with no trend. The same run at reltol 1e-4 (option added to
+    a copy of benches/residue_common.inc, 21 minutes against 13) gave cm_sum_mv 0.162 and
+    cm_main_mv 0.055. Not mended here: the bench is not part of this work. It can judge residue_cm
+    at reltol 1e-4, or over more than one pair of samples.
+71. **A 3-slot warm-up in the technique bench moved its per-sample figures by up to 1.3 mV
+    (technique bench at tt, core extraction of the layout of note 60, warm-up 3 and tail 2 against
+    warm-up 6 and tail 3).** Step_mv 59.60 against 59.63 mV, but sample by sample the steps
+    moved by -1.32 to +0.86 mV and reset_settle_ns by up to 0.15 ns (21.19 against 21.04 ns).
+    Cause: the banks rotate modulo 3 (MDAC1), 2 (sum) and 4 (MDAC2), so the counted samples
+    fall on the same physical banks only when the warm-up is 6 modulo 12; on the extraction
+    each bank has its own couplings. Fix: none; the warm-up stays at 6, which is the shortest
+    that keeps the banks. The figures therefore depend on which bank takes which transition,
+    and the counted set covers one assignment only.
+72. **A largest step of 1 ns in the comparator bench moved its trip points.** 10 mismatch
+    samples and the nominal run at ss_cold and ff_hot: the time fell from 7.1 to 3.6 s a run
+    at tt, but 18 of 22 runs changed a fine run's trip by one bisection step (0.16 mV, which
+    moves kick_mv and the hysteresis figures) and ff_hot sample 6 changed hi_err_mv from
+    -18.55 to -16.60 mV (the coarse run's last step). Cause: the fine runs' last steps are
+    below the simulator's accuracy at that step. Fix: none; the bench keeps 0.2 ns.
+73. **steer_pct is not a quasi-static figure: the lone ota_main of the technique bench does not
+    settle (technique bench at tt, extraction of the layout of note 60).** Over 50 ns windows at a
+    nearly constant ramp input, the lone pair's tail current swings 49-97 uA (vd -451 mV),
+    64-69 uA (-76 mV) and 51-90 uA (+340 mV), and the steered fraction +0.19 to +1.00, +0.17 to
+    +0.43 and -0.99 to -0.12; the transfer read from it is not monotonic (19 % at -0.2 V, 35 % at
+    -0.1 V). A 4 % slower ramp (the technique bench with two fewer slots) moved steer_pct from
+    28.73 to 29.62 % and the transfer at -0.2 V from 19 to 86 %. Cause, likely: the first-stage
+    common-mode loop of an ota_main with no Miller pair connected, which has about 22 deg of
+    phase margin in the loop bench's reset configuration. The ramp's slope alone changed the whole
+    circuit's time steps, and with them single samples' step by up to 0.33 mV in run A, whose
+    circuit is unchanged up to the second reset (step_mv itself by 5 uV). Fix: the lone OTA of the technique bench carries
+    its Miller capacitors (0.3 pF MIM at MP and MN to ground), as the core's first stage sees
+    them in evaluation.
+74. **reltol 1e-3 in the startup bench halved its time but moved the output common modes by up
+    to 0.63 mV (startup bench at tt and ff_hot, extraction of the layout of note 60).** 625 s against
+    1207 s at tt, 563 s against 1137 s at ff_hot; first_ok_slot 11 and 12 and first_ok_pcen_slot
+    4 unchanged, err_mv within 7 uV, single residue errors within 40 uV, but cm_main_mv -10.70
+    against -11.32 mV at tt (-5.72 against -5.97 at ff_hot) and cm_sum_pcen_mv by 0.54 mV. Cause:
+    the common modes rest on floating nodes whose charge follows the Newton tolerance. Fix:
+    reltol stays 1e-4, with trtol 7 in place of 3 (0.6-0.75 times the time, residue errors within
+    5 uV, common modes within 75 uV except ota_sum's wake-up slot, 0.45 mV).
+75. **core_gain_error rose from 0.0099 % to 0.134 / 0.119 / 0.169 % at tt / ss_cold / ff_hot on
+    the extraction of the final layout (signoff/mdac1_core.toml, core bench; gain 2.0027 at tt).**
+    Runs of the same bench at tt on chosen netlists: the extraction of the layout before the X
+    tracks moved, 1.99974; the layout of note 61, 2.00114; that of note 62, 2.00250; the final
+    one, 2.00267; the final one with every coupling capacitor split to ground, 2.00332; without
+    the six dummy X switches, 2.00234. The excess gain is therefore in the devices or the ground
+    capacitance of the new drawing, not in a coupling or the dummies, and its cause is not found.
+    The residue rows, which this gain enters, are met on the same extraction (err_mv 0.29-0.59
+    mV); the row stays listed.
