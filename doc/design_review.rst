@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work (R1-R11), a second review of the plan put four
 further cases (P1-P4), the review of the first landing found L1-L6 and four lesser faults
-(L7-L10), and the runs on the drawn core's extraction found D1-D8. Each finding is entered once below, with the case that fails, its severity, what was
+(L7-L10), and the runs on the drawn core's extraction found D1-D9. Each finding is entered once below, with the case that fails, its severity, what was
 changed, and the bench, row, fault or run that covers it. Severity is B where the fault blocks
 a row of the specification, O where it opens a hole in a check, and L where it is a fault of
 limits, errors or mode changes. The figures themselves are in the README's table, each with the
@@ -238,4 +238,9 @@ run that made it; the design failures met on the way are in docs/failures.md.
      - The startup bench at trtol 7, the technique bench two slots shorter, the comparator's runs
        25 ns shorter, with figures within a few uV (docs/failures.md 71-74).
      - Bench times printed by ``make test``; signoff/pending while over the target.
-
+   * - D9
+     - The core's closed-loop gain on the final drawing is 2.0027 at tt (core_gain_error 0.12-0.17
+       %, 0.0099 % before the X tracks moved), with every coupling split to ground as well.
+     - L
+     - Not found yet (docs/failures.md 75); the residue rows that this gain enters are met.
+     - signoff/mdac1_core.toml, row core_gain_error (signoff/pending).

@@ -56,70 +56,67 @@ gap. docs/datasheet.md has the ports, timing and changes from the original desig
 
 The MDAC1 core is simulated from its extraction wherever a bench holds it (residue, residue26,
 technique, startup, offset: "extracted" below); the other blocks, and the benches that hold the
-core's children alone (loop, noise, with the extraction's bus loads), are schematic. Sources:
-- **run C**: the whole sign-off, `.ci/run` with an empty HOME on a clean clone of commit 030f435
-  (8 cores, 73.5 minutes: spec 57 minutes, faults 15). Its verdict was SIGNOFF FAIL on one item
-  only, the planted ORST fault, whose row already fails on the extraction; commit 6ada998 lists it
-  in `signoff/pending` and changes nothing else. The sign-off was not run again on that commit
-  (a faults-only run was stopped by its own 25-minute limit while it reran the clean rows).
-- **run S**: `signoff sim signoff/bhapre.toml loop loop_sum noise ota_sum switch offset --corner
-  tt,ss_cold,ss_hot,ff_hot --samples 0` and `... comparator` (50 samples a corner) on commit
-  6ada998, the same circuits and benches as run C, for the per-corner figures of those benches
-  (run C's run folders were emptied by the faults-only run).
-- **run E**: residue at tt on the extraction with tstep 1 ns (commit 030f435's tree), for power.
-- **run G**: `signoff sim signoff/bhapre.toml residue`, `... startup`, `... loop` and `... noise`
-  at tt, ss_cold, ss_hot and ff_hot on the tree of the commit that brought the cross-coupled X
-  dummies (the final layout, extracted), and `signoff run signoff/mdac1_core.toml --only spec`.
-  Residue: err_mv 0.351 / 0.346 / 0.292 / 0.589 mV, mem_mv_per_v -0.060 / -0.030 / -0.069 /
-  -0.067, held_diff_mv 0.197 / 0.189 / 0.187 / 0.072, output CM moves (ota_main) -0.30 / -1.15 /
-  -2.89 / -0.21 mV and (ota_sum) 0.04 / 0.12 / 0.15 / -0.05 mV, power 2.34 mW at tt. Startup:
-  first_ok_slot 4 / 9 / 8 / 6. Loop: pm_deg 60.3 to 68.6 (60.3 at ff_hot), v1cm 76.2 to 85.7;
-  noise allows 59.15 to 60.03 dB. core_gain_error 0.134 / 0.119 / 0.169 % at tt / ss_cold /
-  ff_hot. The rows of the table below that name runs C, S and E were not rerun on this tree
-  except through the sign-off of `.ci/run`.
+core's children alone (loop, noise, with the extraction's bus loads), are schematic. Every figure
+below is from **run H**: `.ci/run` with an empty HOME on a clean clone of commit c00f07b (8
+cores). Its sign-off of signoff/bhapre.toml took 2262 s for the spec rows (57 minutes in the run
+of commit 030f435) and ended the spec group OPEN, every failure listed in `signoff/pending`.
+signoff/mdac1_core.toml ended FAIL in that run on one item only: core_gain_error's figure now
+misses too, and the pending key named the row's other item; the key now covers both
+(`signoff run signoff/mdac1_core.toml` on the next commit).
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | netlist | state |
 |---|---|---|---|---|---|---|---|
-| residue_error (residue.err_mv) | <= 1.2 mV | 7.17 | 5.57 | 6.59 | 12.44 | extracted | open (run C) |
-| function_tt | <= 1.2 mV | 7.17 | | | | extracted | open (run C) |
-| residue_error_26m (stretch) | <= 1.2 mV | 7.10 | | | | extracted | missed (run C) |
-| input_step (technique.step_mv) | <= 80 mV | 51.7 | 52.9 | 53.7 | 55.9 | extracted | met (run C) |
-| settle_time (ns, reported) | | 18.0 | 20.7 | 22.5 | 20.6 | extracted | run C |
-| reset_input_step, reset_settle_time | reported | 188-211 mV, 19.3-22.3 ns over the corners | | | | extracted | run C |
-| settle_speedup (stretch) | >= 20 % | 15.1 | | | | extracted | missed (run C) |
-| comparator_high_3sigma (mean -/+ 3 sigma, 50 samples) | <= 60 mV | -30.2 / +20.5 | -32.0 / +21.9 | -30.1 / +21.3 | -30.1 / +19.9 | schematic | met (run S) |
-| comparator_low_3sigma (mean -/+ 3 sigma, 50 samples) | <= 60 mV | -28.1 / +32.0 | -29.5 / +34.4 | -29.5 / +32.3 | -27.6 / +32.0 | schematic | met (run S) |
-| ota_offset (stretch) | reported | no figure: 2 of 200 samples failed the bench's operating-point bound at ff_hot | | | | extracted | run C |
-| phase_margin (loop.pm_deg) | >= 55 deg | 64.6 | 68.9 | 68.0 | 61.7 | schematic, extraction's loads | met (run S) |
-| main_cm_phase_margin | >= 45 deg | 105.5 | 102.3 | 104.5 | 110.4 | schematic | met (run S) |
-| sum_phase_margin | >= 55 deg | 93.2 | 92.2 | 95.0 | 94.2 | schematic | met (run S) |
-| sum_cm_phase_margin | >= 45 deg | 94.6 | 94.2 | 93.0 | 94.9 | schematic | met (run S) |
-| startup (first_ok_slot) | <= 8 | 11 | 11 | 11 | 12 | extracted | open (run C) |
-| power (residue.power_mw) | <= 3 mW | 2.25 | | | | extracted | met (run E; met in run C) |
+| residue_error (residue.err_mv) | <= 1.2 mV | 0.351 | 0.346 | 0.292 | 0.589 | extracted | met |
+| function_tt | <= 1.2 mV | 0.351 | | | | extracted | met |
+| residue_error_26m (stretch) | <= 1.2 mV | 0.351 | | | | extracted | met |
+| input_step (technique.step_mv) | <= 80 mV | 54.1 | 54.8 | 56.4 | 59.3 | extracted | met |
+| settle_time (ns, reported) | | 12.8 | 21.7 | 22.3 | 12.0 | extracted | reported |
+| reset_input_step (mV), reset_settle_time (ns) | reported | 195.9, 17.2 | 207.9, 19.2 | 200.0, 20.7 | 188.9, 14.7 | extracted | reported |
+| settle_speedup (stretch) | >= 20 % | 25.9 | | | | extracted | met |
+| comparator_high_3sigma (mean -/+ 3 sigma, 50 samples) | <= 60 mV | -30.2 / +20.5 | -32.0 / +21.9 | -30.1 / +21.3 | -30.1 / +19.9 | schematic | met |
+| comparator_low_3sigma (mean -/+ 3 sigma, 50 samples) | <= 60 mV | -28.1 / +32.0 | -29.5 / +34.4 | -29.5 / +32.3 | -27.6 / +32.0 | schematic | met |
+| ota_offset (stretch, mean -/+ 3 sigma, 50 samples) | reported | -25.8 / +21.1 | -25.6 / +21.3 | -25.0 / +21.2 | -26.4 / +21.0 | extracted | reported |
+| phase_margin (loop.pm_deg) | >= 55 deg | 63.7 | 68.6 | 67.7 | 60.3 | schematic, extraction's loads | met |
+| main_cm_phase_margin | >= 45 deg | 106.2 | 103.1 | 105.4 | 111.0 | schematic | met |
+| sum_phase_margin | >= 55 deg | 93.2 | 92.2 | 95.0 | 94.2 | schematic | met |
+| sum_cm_phase_margin | >= 45 deg | 94.5 | 96.9 | 94.9 | 93.5 | schematic | met |
+| startup (first_ok_slot) | <= 8 | 4 | 9 | 8 | 6 | extracted | open (ss_cold) |
+| power (residue.power_mw) | <= 3 mW | 2.34 | | | | extracted | met |
 | model_match, model_sndr | 0.4 mV, 57 dB | | | | | | not built |
-| logic_bench (seq.seq_failures) | 0 | 0 of 51,203 checks | | | | RTL | met (run C) |
+| logic_bench (seq.seq_failures) | 0 | 0 | | | | RTL | met |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | >= 0 ns, 0 | | | | | | not built |
 
-The project's own rows: phase_margin_schematic (>= 60 deg) as phase_margin above;
-main_v1cm_phase_margin 90.6 / 98.8 / 99.5 / 87.4 deg; ota_sum_saturation 68.2 / 69.9 / 55.6 /
-58.3 mV (>= 50) and ota_sum_settling 1.24 / 2.81 / 2.54 / 1.08 % (<= 3); noise_sndr 59.69 /
-60.11 / 59.59 / 59.24 dB (>= 59; .noise estimate, ota_main 223 / 189 / 228 / 258 uV referred to
-the stage input); switch_ron 136.9 ohm at ss_cold (<= 150); loop_op, loop_sum_op, noise_op,
-offset_op, comparator_ok 1 at every corner; comparator_kick <= 1.56 mV (<= 3) and the
-nominal thresholds -2.93 / +2.93 mV (+-12) at every corner (run S). Residue rows on the extraction (run C, tt /
-ss_cold / ss_hot / ff_hot): held_diff_mv 0.208 / 0.204 / 0.183 / 0.024 (<= 0.1, open),
-mem_mv_per_v -6.69 / -4.89 / -5.91 / -11.27 (+-0.5, open), residue_cm 1.4-11.8 mV (<= 1, open),
-gate-order rows and residue_crossings 0; seq_timing rows met (run C). On the schematic core the
-residue error is 0.32 / 0.22 / 0.31 / 0.46 mV (docs/failures.md 56). The extracted residue error
-comes from the X bus's coupling to the banks' top plates (docs/failures.md 57): with those six
-capacitors split to ground the same extraction gives 0.28 mV at tt. signoff/mdac1_core.toml: drc
-and lvs pass (177 devices, 51 ports), pex, the layout fault caught, core_gain_error 0.0099 /
-0.0006 / 0.035 % at tt / ss_cold / ff_hot on the extraction (open only because its bench's bias
-and MDAC2 cells are not drawn). The crossings are in docs/crossings.md.
+The project's own rows, run H (tt / ss_cold / ss_hot / ff_hot):
 
-Bench times of run C (sum of its runs and the longest, in seconds): technique 6123 / 1627,
-startup 5358 / 1438, residue 4253 / 1101, offset (204 runs) 3288 / 28, comparator (204 runs) 1992 / 14, residue26 998, ota_sum 83, loop, loop_sum, noise and switch under 30 together; the whole run
-23,089 core-seconds in 454 runs.
+| row | limit | tt | ss_cold | ss_hot | ff_hot | state |
+|---|---|---|---|---|---|---|
+| residue_held (mV) | <= 0.1 | 0.197 | 0.189 | 0.187 | 0.072 | open |
+| residue26_held (mV) | <= 0.1 | 0.193 | | | | open |
+| residue_cm (mV) | <= 1 | 0.30 | 1.15 | 2.89 | 0.21 | open (ss_cold, ss_hot) |
+| residue26_cm (mV) | <= 1 | 0.36 | | | | met |
+| residue_memory, residue_memory_neg (mV/V) | +-0.5 | -0.060 | -0.030 | -0.069 | -0.067 | met |
+| gate overlap, gate order, residue_crossings | 0 | 0 | 0 | 0 | 0 | met |
+| phase_margin_schematic (deg) | >= 60 | 63.7 | 68.6 | 67.7 | 60.3 | met |
+| main_v1cm_phase_margin (deg) | >= 45 | 77.2 | 82.4 | 85.7 | 76.2 | met |
+| noise_sndr (dB, .noise estimate) | >= 59 | 59.60 | 60.03 | 59.49 | 59.15 | met |
+| ota_sum_saturation (mV) | >= 50 | 66.3 | 57.1 | 63.0 | 55.6 | met |
+| ota_sum_settling (%) | <= 3 | 1.25 | 2.84 | 2.51 | 1.23 | met |
+| seq_seqck_slack (ns) | >= 0 | 0.620 | 0.163 | 0.415 | 0.623 | met |
+| switch_ron (ohm, ss_cold) | <= 150 | | 136.9 | | | met |
+| comparator_kick (mV) | <= 3 | 1.56 | 1.56 | 1.25 | 1.56 | met |
+| comparator_high/low_nominal (mV) | +-12 | -2.93 / +2.93 | -2.93 / +2.93 | -2.93 / +2.93 | -2.93 / +2.93 | met |
+| loop_op, loop_sum_op, noise_op, offset_op, comparator_ok | >= 1 | 1 | 1 | 1 | 1 | met |
+
+signoff/mdac1_core.toml in run H: drc and lvs pass, pex, the layout fault caught by lvs;
+core_gain_error 0.134 / 0.119 / 0.169 % at tt / ss_cold / ff_hot on the extraction (open,
+docs/failures.md 75). The crossings are in docs/crossings.md. held_diff_mv and ota_main's
+output-CM move on the extraction are the residue figures still open; their causes are not found
+(docs/failures.md 62, 70).
+
+Bench times of run H (sum of its runs and the longest, in seconds): technique 4160 / 1135,
+residue 3271 / 837, startup 3142 / 831, offset (204 runs) 2040 / 16, comparator (204 runs) 1468 /
+9, residue26 737, the ORST fault's residue26 run 585, ota_sum 73, loop, loop_sum, noise and switch
+under 30 together; 15,572 core-seconds in 454 runs, 49.0 minutes for the whole `.ci/run`.
 
 ## Commands
 
