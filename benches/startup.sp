@@ -73,7 +73,7 @@ set num_threads=1
 * step control is no longer what limits the accuracy, so trtol is ngspice's usual 7: against 3
 * it took 0.6-0.75 times as long and moved the residue errors by 5 uV or less, the common modes
 * by 75 uV or less, and ota_sum's in its wake-up slot (cm_sum_pcen_mv, -481 mV at tt) by 0.45 mV
-* (this bench at tt and ff_hot, extraction of the 23:09 layout)
+* (this bench at tt and ff_hot on the extraction of the layout of docs/failures.md 60; note 74)
 set xtrtol=7
 option reltol=1e-4
 set wr_singlescale
