@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work (R1-R11), a second review of the plan put four
 further cases (P1-P4), the review of the first landing found L1-L6 and four lesser faults
-(L7-L10), and the runs on the drawn core's extraction found D1-D9. Each finding is entered once below, with the case that fails, its severity, what was
+(L7-L10), and the runs on the drawn core's extraction found D1-D10. Each finding is entered once below, with the case that fails, its severity, what was
 changed, and the bench, row, fault or run that covers it. Severity is B where the fault blocks
 a row of the specification, O where it opens a hole in a check, and L where it is a fault of
 limits, errors or mode changes. The figures themselves are in the README's table, each with the
@@ -244,3 +244,9 @@ run that made it; the design failures met on the way are in docs/failures.md.
      - L
      - Not found yet (docs/failures.md 75); the residue rows that this gain enters are met.
      - signoff/mdac1_core.toml, row core_gain_error (signoff/pending).
+   * - D10
+     - No document named the reset the figures need after power-up; the startup bench's 175 ns
+       reset gives first_ok_slot 9 at ss_cold.
+     - L
+     - The datasheet's RSTN row asks for 2 us, past the bias's settling.
+     - Row startup (signoff/pending).

@@ -64,6 +64,14 @@ signoff/mdac1_core.toml ended FAIL in that run on one item only: core_gain_error
 misses too, and the pending key named the row's other item; the key now covers both
 (`signoff run signoff/mdac1_core.toml` on the next commit).
 
+The figures are taken with the supply and the bias settled before RSTN rises: the residue and
+technique benches start from the DC operating point with VDD, the references and VCM up, and
+hold RSTN low for 2.5 slots. The datasheet's RSTN row names the reset that the IP needs after
+power-up (at least 2 us once VDD is within 1.71 .. 1.89 V). With a shorter reset the residues and
+ota_sum's pre-charge start later: the startup bench ramps VDD, the references and VCM from 0 over
+50 ns and releases RSTN 3.5 slots after the ramp, and gives first_ok_slot 9 at ss_cold (row
+startup).
+
 | row | limit | tt | ss_cold | ss_hot | ff_hot | netlist | state |
 |---|---|---|---|---|---|---|---|
 | residue_error (residue.err_mv) | <= 1.2 mV | 0.351 | 0.346 | 0.292 | 0.589 | extracted | met |
@@ -80,7 +88,7 @@ misses too, and the pending key named the row's other item; the key now covers b
 | main_cm_phase_margin | >= 45 deg | 106.2 | 103.1 | 105.4 | 111.0 | schematic | met |
 | sum_phase_margin | >= 55 deg | 93.2 | 92.2 | 95.0 | 94.2 | schematic | met |
 | sum_cm_phase_margin | >= 45 deg | 94.5 | 96.9 | 94.9 | 93.5 | schematic | met |
-| startup (first_ok_slot) | <= 8 | 4 | 9 | 8 | 6 | extracted | open (ss_cold) |
+| startup (first_ok_slot; RSTN 3.5 slots after a 50 ns ramp) | <= 8 | 4 | 9 | 8 | 6 | extracted | open (ss_cold) |
 | power (residue.power_mw) | <= 3 mW | 2.34 | | | | extracted | met |
 | model_match, model_sndr | 0.4 mV, 57 dB | | | | | | not built |
 | logic_bench (seq.seq_failures) | 0 | 0 | | | | RTL | met |

@@ -13,18 +13,26 @@ made it; the table of rows with their state is in the README.
 | REFP, REFN | in | 1.2 V, 0.6 V | references from the bench (Vref = 0.6 V) |
 | VCM | in | 0.9 V | input, reference and output common mode |
 | CLK | in | CMOS, 50 % duty | slot clock: 20 MS/s (50 ns), also 26 MS/s |
-| RSTN | in | CMOS | reset, low active: every bank open, CMFB charges preset, sequencer reset |
-| PCEN | in | CMOS | 1: pre-charged load; 0: load reset to VCM and ota_sum off (registered at a slot boundary, takes effect four slots later) |
+| RSTN | in | CMOS | reset, low active: every bank open, CMFB charges preset, sequencer reset. After power-up hold it low for at least 2 us once VDD is within 1.71 .. 1.89 V and REFP, REFN and VCM are at their levels: the bias cell's VCMS takes about 1.8 us at ss_cold to come within 0.1 mV (note of benches/startup.sp), and the figures below are taken with the bias settled when RSTN rises (see Latency) |
+| PCEN | in | CMOS | 1: pre-charged load; 0: load reset to VCM and ota_sum off. The sequencer registers PCEN at each slot boundary (the SEQCK rise inside the gap after the CLK rise; the startup bench changes it at the CLK fall). From the slot that registers it low, ota_sum keeps pre-charging for five slots; from the sixth it is powered down and the load is reset to VCM (slot S registers it low: samples up to S + 3 are pre-charged, sample S + 4 is the first on the reset load). ota_sum is powered again in the slot that registers PCEN high and drives the load from that slot, so the sample taken in the slot before is the first pre-charged again. While RSTN is low, ota_sum is powered if PCEN is high (logic/seq.sv) |
 | OUTP, OUTN | out | 0.9 V +- 0.3 V | residue Vres = 2 Vin - D Vref at the end of each slot |
 | S2P, S2N | in | 0.9 V | the MDAC2 banks' plates in their stage-2 slot (the bench ties them to VCM) |
 | D1H, D1L | out | CMOS (bridge) | decision of the residue on OUTP/OUTN: D = +1 if D1H, -1 if not D1L, else 0 |
 
-Latency: sample n is taken at the CLK rise that ends slot n; its residue is on OUTP/OUTN at the
-end of slot n + 2, with its decision on D1H/D1L through slot n + 2, and MDAC2 bank n mod 4
-holds it through slot n + 3. After RSTN rises, the residue bench counts from slot 28: ota_sum's
-output common mode needs about 18 slots after reset at ss_cold, more with the 16 : 9 : 5 sum bank (docs/failures.md 33, 42); the
-residues themselves are right from the first slots (first_ok_slot 0 in the startup bench's block
-runs at ff_hot and ss_cold).
+Latency: sample n is taken at the CLK rise that ends slot n, where slot 0 begins at the first
+CLK rise after RSTN rises; its residue is on OUTP/OUTN at the end of slot n + 2, with its decision
+on D1H/D1L through slot n + 2, and MDAC2 bank n mod 4 holds it through slot n + 3.
+
+The figures of this datasheet and of the README's results are taken with the supply and the bias
+settled before RSTN rises: the residue and technique benches start from the DC operating point
+with VDD, REFP, REFN and VCM up, hold RSTN low for 2.5 slots, and count from sample 8 (residue
+bench, RESIDUE_WARMUP of scripts/make_cases.py) and sample 6 (technique bench). With a shorter
+reset the residues and ota_sum's pre-charge start later. The startup bench ramps VDD, REFP, REFN
+and VCM from 0 over 50 ns and releases RSTN 3.5 slots (175 ns) after the ramp, while the bias is
+still settling; its residues are within 1.2 mV of their settled error from sample 4 / 9 / 8 / 6
+at tt / ss_cold / ss_hot / ff_hot (first_ok_slot, run H of the README), against the startup row's
+limit of 8, missed at ss_cold (signoff/pending). No bench of the project starts from a power-up
+with the 2 us reset of the RSTN row.
 
 ## Timing inside a slot (clkgen, from the CLK rise)
 
@@ -68,11 +76,12 @@ Cs = Cf = 0.75 pF, a 2.375 pF load, Cc = 0.5 pF, a two-stage folded-cascode Mill
 
 ## Power
 
-Total VDD power over the residue bench's counted samples at 20 MS/s (`signoff sim` of the residue
-bench on the final commit's working tree, one run a corner, schematic): 1.791 mW at tt (the row's
-limit is 3 mW), 1.23 mW at ss_cold, 1.65 mW at ss_hot, 2.73 mW at ff_hot. Its split among the
-blocks was not measured in the IP; the block benches gave about 1.03 mW for ota_main and 0.41 mW
-for ota_sum at tt (earlier block runs).
+Total VDD power at 20 MS/s over the residue bench's counted samples (its code-crossing
+sequence; residue.power_mw, MDAC1 core extracted): 2.34 mW at tt (run H of the README; the row's
+limit is 3 mW, set at typical). Run H recorded the power at tt only, so no figure is given here
+for ss_cold, ss_hot and ff_hot on the extracted core. The split among the blocks was not measured
+in the IP; the block benches gave about 1.03 mW for ota_main and 0.41 mW for ota_sum at tt
+(earlier block runs, schematic).
 
 The sequencer runs as ideal logic in the benches (d_cosim). Synthesised (84 cells of
 sky130_fd_sc_hd, sized by OpenROAD), its power is 0.048 mW at tt (bench seq_timing: OpenSTA
