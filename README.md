@@ -64,13 +64,12 @@ signoff/mdac1_core.toml ended FAIL in that run on one item only: core_gain_error
 misses too, and the pending key named the row's other item; the key now covers both
 (`signoff run signoff/mdac1_core.toml` on the next commit).
 
-The figures are taken with the supply and the bias settled before RSTN rises: the residue and
-technique benches start from the DC operating point with VDD, the references and VCM up, and
-hold RSTN low for 2.5 slots. The datasheet's RSTN row names the reset that the IP needs after
-power-up (at least 2 us once VDD is within 1.71 .. 1.89 V). With a shorter reset the residues and
-ota_sum's pre-charge start later: the startup bench ramps VDD, the references and VCM from 0 over
-50 ns and releases RSTN 3.5 slots after the ramp, and gives first_ok_slot 9 at ss_cold (row
-startup).
+The residue and input-step figures are taken with the supply and the bias settled before RSTN
+rises: the residue and technique benches start from the DC operating point with VDD, the
+references and VCM up, and hold RSTN low for 2.5 slots. The datasheet's RSTN row names the reset
+that the IP needs after power-up (at least 2 us once VDD is within 1.71 .. 1.89 V). With a shorter
+reset the residues and ota_sum's pre-charge start later, as the startup row shows with its
+bench's own reset.
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | netlist | state |
 |---|---|---|---|---|---|---|---|

@@ -13,7 +13,7 @@ made it; the table of rows with their state is in the README.
 | REFP, REFN | in | 1.2 V, 0.6 V | references from the bench (Vref = 0.6 V) |
 | VCM | in | 0.9 V | input, reference and output common mode |
 | CLK | in | CMOS, 50 % duty | slot clock: 20 MS/s (50 ns), also 26 MS/s |
-| RSTN | in | CMOS | reset, low active: every bank open, CMFB charges preset, sequencer reset. After power-up hold it low for at least 2 us once VDD is within 1.71 .. 1.89 V and REFP, REFN and VCM are at their levels: the bias cell's VCMS takes about 1.8 us at ss_cold to come within 0.1 mV (note of benches/startup.sp), and the figures below are taken with the bias settled when RSTN rises (see Latency) |
+| RSTN | in | CMOS | reset, low active: every bank open, CMFB charges preset, sequencer reset. After power-up hold it low for at least 2 us once VDD is within 1.71 .. 1.89 V and REFP, REFN and VCM are at their levels: the bias cell's VCMS takes about 1.8 us at ss_cold to come within 0.1 mV (note of benches/startup.sp; see Latency) |
 | PCEN | in | CMOS | 1: pre-charged load; 0: load reset to VCM and ota_sum off. The sequencer registers PCEN at each slot boundary (the SEQCK rise inside the gap after the CLK rise; the startup bench changes it at the CLK fall). From the slot that registers it low, ota_sum keeps pre-charging for five slots; from the sixth it is powered down and the load is reset to VCM (slot S registers it low: samples up to S + 3 are pre-charged, sample S + 4 is the first on the reset load). ota_sum is powered again in the slot that registers PCEN high and drives the load from that slot, so the sample taken in the slot before is the first pre-charged again. While RSTN is low, ota_sum is powered if PCEN is high (logic/seq.sv) |
 | OUTP, OUTN | out | 0.9 V +- 0.3 V | residue Vres = 2 Vin - D Vref at the end of each slot |
 | S2P, S2N | in | 0.9 V | the MDAC2 banks' plates in their stage-2 slot (the bench ties them to VCM) |
@@ -23,8 +23,8 @@ Latency: sample n is taken at the CLK rise that ends slot n, where slot 0 begins
 CLK rise after RSTN rises; its residue is on OUTP/OUTN at the end of slot n + 2, with its decision
 on D1H/D1L through slot n + 2, and MDAC2 bank n mod 4 holds it through slot n + 3.
 
-The figures of this datasheet and of the README's results are taken with the supply and the bias
-settled before RSTN rises: the residue and technique benches start from the DC operating point
+The residue and input-step figures of this datasheet and of the README are taken with the supply
+and the bias settled before RSTN rises: the residue and technique benches start from the DC operating point
 with VDD, REFP, REFN and VCM up, hold RSTN low for 2.5 slots, and count from sample 8 (residue
 bench, RESIDUE_WARMUP of scripts/make_cases.py) and sample 6 (technique bench). With a shorter
 reset the residues and ota_sum's pre-charge start later. The startup bench ramps VDD, REFP, REFN
@@ -68,11 +68,11 @@ Cs = Cf = 0.75 pF, a 2.375 pF load, Cc = 0.5 pF, a two-stage folded-cascode Mill
 | Cs, Cf | 0.75 pF | 0.5 pF a side (cap_mim_m3_1) | kT/C of 91 uV at the input is enough for 57 dB at 10 bits with the noise budget of the plan |
 | MDAC2 load | 2.375 pF | Cs2 + Cf2 = 1 pF a side | the next stage's banks at the same scale |
 | pre-charge target | the residue estimate | 3.2 Vin - 1.8 D Vref (sum_bank 16:9:5) | the reference's eq. 3-4 with what the load shares its charge with counted: a = 1 + (Cf + Co)/Cl, b = Cf/Cl in SO = a Vres - b Vin; 2.5 Vin - 1.5 D Vref is the case Co = 0, Cl = 2 Cf; pre-charging to the residue itself leaves 80-90 mV at the code crossings because Cf's plate still holds Vin (design review R1; docs/failures.md 36) |
-| main OTA | two-stage folded cascode, Cc 0.5 pF | PMOS-input (LVT) folded cascode + class-A NMOS second stage, RC Miller with Cc = 0.16 pF in four switched pairs (cells/miller_pair.spice), SC CMFB, first-stage CM loop | PMOS input at VCMX ~ 0.5 V so that the X switches are plain NMOS (design review R4); each Miller pair is pre-charged with its MDAC2 bank and connected as Cc while that bank is the load, so Cc does not start empty (R3; issue 4, case 1) |
+| main OTA | two-stage folded cascode, Cc 0.5 pF | PMOS-input (LVT) folded cascode + class-A NMOS second stage, RC Miller with Cc = 0.16 pF in four switched pairs (cells/miller_pair.spice), SC CMFB, first-stage CM loop | PMOS input at VCMX ~ 0.5 V so that the X switches are plain NMOS (design review R4); each Miller pair is pre-charged with its MDAC2 bank and connected as Cc while that bank is the load, so Cc does not start empty (design review R3) |
 | summing OTA | telescopic | NMOS-input telescopic, SC CMFB, input CM from a replica (VCMS) | headroom at 1.71 V and ff_hot (design review R10) |
 | switches | transmission gates | native NMOS (nfet_03v3_nvt) on mid-rail nodes, standard NMOS at VCMX | a standard-Vt gate does not conduct at mid-rail at ss_cold (design review R4) |
 | comparators | Verilog-A | StrongARM with a threshold pair, on transistors | the over-range budget is shown on transistors |
-| sequencing | - | SystemVerilog sequencer in ngspice (d_cosim, Icarus), 32 enables, each registered one slot ahead; synthesised to sky130_fd_sc_hd and timed at every corner (flow/seq) | the banks' rotations, decisions and PCEN handling in one synthesisable block whose enables settle inside the gap (issue 4, case 4) |
+| sequencing | - | SystemVerilog sequencer in ngspice (d_cosim, Icarus), 32 enables, each registered one slot ahead; synthesised to sky130_fd_sc_hd and timed at every corner (flow/seq) | the banks' rotations, decisions and PCEN handling in one synthesisable block whose enables settle inside the gap (design review R6, P4) |
 
 ## Power
 

@@ -67,7 +67,7 @@ still missed after three recorded attempts says so.
     pair 18/1, top sources L = 2: 24.8 mV (offset bench, tt, 50 samples).
 15. **Output noise 867 uV rms.** Cause: fold sinks and top sources with gm >= gm1. Fix: gm/Id ~ 5
     there and less cascode current: 639 uV rms differential at the output (about 320 uV at the
-    stage input, against the plan's 60 uV; open, for the model issue).
+    stage input, against the plan's 60 uV; open, for the model).
 16. **Loop bench operating point moved at ff_hot.** Cause: 10-100 GOhm DC paths lost against
     leakage. Fix: 1 GOhm compensated dividers, which keep the feedback factor flat.
 
@@ -218,8 +218,8 @@ still missed after three recorded attempts says so.
     0.9128 V, 1.836 mW, err_mv 0.200, held_diff_mv 0.017 with trtol 1 and 0.9127 V, 1.836 mW,
     0.1995, 0.019 with trtol 7: the default was the outlier. trtol 3 (err_mv 0.195,
     held_diff_mv 0.034) is closest over all figures and takes 0.6 times as long; the residue
-    and technique benches set it (`set xtrtol=3`). Figures of sign-off runs 4-6 (README of the
-    previous issue) were made with the default.
+    and technique benches set it (`set xtrtol=3`). Figures of sign-off runs 4-6 (an earlier
+    README) were made with the default.
 42. **ota_sum with the 16 : 9 : 5 sum bank: R10 missed, and its output CM still moving after the
     warm-up (sign-off run of commit a665ee5, `.ci/run` on a clean clone: ota_sum_saturation
     39.3 mV at ss_hot against 50; residue cm_mv 1.71 mV at ss_hot and residue26 cm_mv 1.64 mV at
