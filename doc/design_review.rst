@@ -3,7 +3,7 @@ Design review
 
 The plan was reviewed before any design work (R1-R11), a second review of the plan put four
 further cases (P1-P4), the review of the first landing found L1-L6 and four lesser faults
-(L7-L10), and the runs on the drawn core's extraction found D1-D10. Each finding is entered once below, with the case that fails, its severity, what was
+(L7-L10), and the runs on the drawn core's extraction found D1-D11. Each finding is entered once below, with the case that fails, its severity, what was
 changed, and the bench, row, fault or run that covers it. Severity is B where the fault blocks
 a row of the specification, O where it opens a hole in a check, and L where it is a fault of
 limits, errors or mode changes. The figures themselves are in the README's table, each with the
@@ -35,7 +35,9 @@ run that made it; the design failures met on the way are in docs/failures.md.
        first-stage outputs and inputs.
      - Gate-order monitor in residue, residue26 and technique (rows \*_gate_overlap,
        \*_gate_order); residue_held and residue26_held (held_diff_mv <= 0.1 mV);
-       residue_memory; fault tests/faults/orst_whole_gap.patch fails residue26_held.
+       residue_memory; bench seq_timing at every corner (rows seq_orst_after, seq_orst_before:
+       ORST against an enabled drv's gate on each gap net), which the fault
+       tests/faults/orst_whole_gap.patch fails.
    * - R3
      - Shorting the outputs leaves the Miller state on Cc; the class-A stage drags the new load
        back and the first stage slews.
@@ -250,3 +252,10 @@ run that made it; the design failures met on the way are in docs/failures.md.
      - L
      - The datasheet's RSTN row asks for 2 us, past the bias's settling.
      - Row startup (signoff/pending).
+   * - D11
+     - CI ran out of its 7200 s: the ORST fault's residue26 run ran alone after every check, and
+       the startup runs came last in the spec group.
+     - O
+     - The ORST fault judged on bench seq_timing; the startup bench at reltol 1e-3 and trtol 3
+       (docs/failures.md 76).
+     - The whole ``.ci/run``; signoff/pending (signoff_time) while over the target.

@@ -15,7 +15,8 @@ project root, in $SIGNOFF_DIR:
      and dumps every net's activity (flow/seq/vcd.sv);
   5. OpenSTA again, with those edges and loads: the worst SEQCK-to-q and DH/DL-to-q delays and
      report_power from the VCD (SEQCK and CLK at 20 MHz, the bench's 400 slots).
-Prints as "name = number": seqck_slack_ns, d_slack_ns, seq_delay_max_ns, seq_power_mw and the
+Prints as "name = number": seqck_slack_ns, d_slack_ns, seq_delay_max_ns, seq_power_mw,
+orst_after_ns, orst_before_ns (step 3: ORST against an enabled drv's G on each gap net) and the
 figures behind them. Exits non-zero when a tool, a file or a figure is missing.
 
 Liberty: the nearest pessimistic one of the kit for each signoff corner (CORNER_LIB); sizing
@@ -192,10 +193,15 @@ def main():
     loads = ["* loads of flow/seq/windows.sp, written by scripts/seq_timing.py",
              f".param c_seqck={caps['c_seqck_ff']:.4f}f c_dh={caps['c_dh_ff']:.4f}f"
              f" c_dl={caps['c_dl_ff']:.4f}f"]
-    # one drv with m = the count on each gap net: as many separate instances (62) made the
-    # windows run about ten times longer for the same load (0.01 ns on the window at tt)
-    loads += [f"xl{gap.lower()} vdd 0 0 {gap.lower()} l{gap.lower()} lb{gap.lower()} drv m={n}"
-              for gap, n in gaps.items()]
+    # each gap net carries its count of drv GAP inputs: one enabled drv (EN = VDD) whose G and
+    # GB carry a switch gate's 150 fF, the ORST check's gate (design review R2), and the rest as
+    # one drv with EN = 0 and m = count - 1 (as many separate instances (62) made the windows
+    # run about ten times longer for the same load, 0.01 ns on the window at tt)
+    for gap, n in gaps.items():
+        g = gap.lower()
+        loads += [f"xo{g} vdd 0 vdd {g} o{g} ob{g} drv", f"co{g} o{g} 0 150f", f"cob{g} ob{g} 0 150f"]
+        if n > 1:
+            loads.append(f"xl{g} vdd 0 0 {g} l{g} lb{g} drv m={n - 1}")
     loads += [f"cw{net.lower()} {net.lower()} 0 {value:g}f" for net, value in wire.items()]
     (work / "seq_loads.spice").write_text("\n".join(loads) + "\n")
     print("wire estimates: " + ", ".join(f"{net} {value:g} fF" for net, value in wire.items()))
@@ -209,7 +215,8 @@ def main():
     if re.search(r"^\s*(error|Error|ERROR)\b", text, re.M):
         fail("ngspice reported an error (see windows.log)")
     sim = figures(text, ["trip_hi_mv", "trip_lo_mv", "seqck_window_ns", "d_window_ns",
-                         "seqck_slew_ns", "d_slew_ns", "seqck_lead_ns", "c_en_ff"],
+                         "seqck_slew_ns", "d_slew_ns", "seqck_lead_ns", "c_en_ff",
+                         "orst_after_ns", "orst_before_ns"],
                   "windows.sp")
 
     # 4. gate-level run of the sequencer's bench on the netlist, every net into a VCD
@@ -247,6 +254,8 @@ def main():
     print(f"trip_hi_mv = {sim['trip_hi_mv']:.3f}")
     print(f"trip_lo_mv = {sim['trip_lo_mv']:.3f}")
     print(f"c_en_ff = {sim['c_en_ff']:.3f}")
+    print(f"orst_after_ns = {sim['orst_after_ns']:.4f}")
+    print(f"orst_before_ns = {sim['orst_before_ns']:.4f}")
     print(f"seqck_window_ns = {sim['seqck_window_ns']:.4f}")
     print(f"d_window_ns = {sim['d_window_ns']:.4f}")
     print(f"seqck_path_ns = {sta['seqck_path_ns']:.4f}")

@@ -16,10 +16,15 @@ seq_timing windows: the sequencer's time budgets from clkgen, the ladder and bot
 * ladder from REFP 1.2 V and REFN 0.6 V, the high comparator (TP = T5, TN = T3, +150 mV) and
 * the low one (TP = T3, TN = T5, -150 mV) on one differential input at 0.9 V common mode
 * through 50 Ohm a side (as benches/comparator.sp), strobed by clkgen's STB.
-* Loads: every GAP output carries the drv GAP inputs that cells/bhapre.spice hangs on it (one
-* drv instance with m = that count), with EN = 0: the NOR's output A then stays low, so the GAP input carries no
-* Miller charge from A, the lighter load; the gaps end earlier and the window is the shorter
-* one. GAPE, GAPL, GAPM, GAPD and SEQCK also carry the wire estimates of cells/bhapre.spice.
+* Loads: every GAP output carries the drv GAP inputs that cells/bhapre.spice hangs on it: one
+* enabled drv (EN = VDD, G and GB on 150 fF, a switch gate's design load) and the rest as one drv
+* instance with m = that count - 1 and EN = 0: the NOR's output A then stays low, so the GAP input
+* carries no Miller charge from A, the lighter load; the gaps end earlier and the window is the
+* shorter one. GAPE, GAPL, GAPM, GAPD and SEQCK also carry the wire estimates of cells/bhapre.spice.
+* ORST against the switch gates (design review R2, with the gate-order monitor's 20 % of VDD as
+* 'on'): orst_after = ORST's rise - the last fall of the enabled drv's G on the four gap nets at the
+* gap's start; orst_before = the first rise of those G at the gap's end - ORST's fall; the
+* smallest over the five slots of the timing run.
 * SEQCK, DH and DL carry the Liberty pin capacitance of the sequencer's inputs on them (from
 * OpenSTA, on the synthesised netlist). ORST, CK, CKB carry clkgen's own load estimates (60 fF);
 * they set no window.
@@ -148,6 +153,8 @@ let w_d = 1e3
 let lead = 1e3
 let s_seq = 0
 let s_d = 0
+let o_after = 1e3
+let o_before = 1e3
 let k = 0
 while k < 5
   let tk = 5e-9 + k*50e-9
@@ -204,6 +211,42 @@ while k < 5
     let lead = ld
   end
   echo "slot $&k: SEQCK rise $&t_sq s, gap end $&t_gap s, GAPD end $&t_gd s, seqck window $&w ns"
+  * ORST and the enabled switch gates of the four gap nets, at 20 % of VDD
+  let t_or = -1
+  let t_of = -1
+  meas tran t_or when v(orst)=$&v2 rise=1 td=$&tk0
+  meas tran t_of when v(orst)=$&v2 fall=1 td=$&tk0
+  let g_off = -1
+  let g_on = 1
+  foreach g gape gapl gapm gapd
+    let t_gf = -1
+    let t_gr = -1
+    meas tran t_gf when v(o$g)=$&v2 fall=1 td=$&tk0
+    meas tran t_gr when v(o$g)=$&v2 rise=1 td=$&tk0
+    if (t_gf lt tk0) or (t_gr lt t_gf)
+      echo "error: slot $&k: the enabled switch gate on gap net $g has no fall and rise"
+      let bad = 1
+    end
+    if t_gf gt g_off
+      let g_off = t_gf
+    end
+    if t_gr lt g_on
+      let g_on = t_gr
+    end
+  end
+  if (t_or lt tk0) or (t_of lt t_or)
+    echo "error: slot $&k: ORST has no rise and fall"
+    let bad = 1
+  end
+  let oa = (t_or - g_off)*1e9
+  let ob = (g_on - t_of)*1e9
+  echo "slot $&k: ORST on $&t_or .. $&t_of s, switch gates off from $&g_off s, on again at $&g_on s"
+  if oa lt o_after
+    let o_after = oa
+  end
+  if ob lt o_before
+    let o_before = ob
+  end
   if w lt w_seq
     let w_seq = w
   end
@@ -304,6 +347,8 @@ echo "d_window_ns = $&w_d"
 echo "seqck_slew_ns = $&s_seq"
 echo "d_slew_ns = $&s_d"
 echo "c_en_ff = $&c_en_ff"
+echo "orst_after_ns = $&o_after"
+echo "orst_before_ns = $&o_before"
 quit 0
 .endc
 .end
