@@ -57,12 +57,10 @@ gap. docs/datasheet.md has the ports, timing and changes from the original desig
 The MDAC1 core is simulated from its extraction wherever a bench holds it (residue, residue26,
 technique, startup, offset: "extracted" below); the other blocks, and the benches that hold the
 core's children alone (loop, noise, with the extraction's bus loads), are schematic. Every figure
-below is from **run H**: `.ci/run` with an empty HOME on a clean clone of commit c00f07b (8
-cores). Its sign-off of signoff/bhapre.toml took 2262 s for the spec rows (57 minutes in the run
-of commit 030f435) and ended the spec group OPEN, every failure listed in `signoff/pending`.
-signoff/mdac1_core.toml ended FAIL in that run on one item only: core_gain_error's figure now
-misses too, and the pending key named the row's other item; the key now covers both
-(`signoff run signoff/mdac1_core.toml` on the next commit).
+below is from **run I**: `.ci/run` with an empty HOME on a clean clone of commit 08c7009 (8
+cores). Its sign-off of signoff/bhapre.toml took 2152 s for the spec rows and ended the spec
+group OPEN, every failure listed in `signoff/pending`; its four planted faults were caught.
+signoff/mdac1_core.toml ended OPEN, core_gain_error listed.
 
 The residue and input-step figures are taken with the supply and the bias settled before RSTN
 rises: the residue and technique benches start from the DC operating point with VDD, the
@@ -93,7 +91,7 @@ bench's own reset.
 | logic_bench (seq.seq_failures) | 0 | 0 | | | | RTL | met |
 | logic_setup_slack, logic_hold_slack, logic_route_violations | >= 0 ns, 0 | | | | | | not built |
 
-The project's own rows, run H (tt / ss_cold / ss_hot / ff_hot):
+The project's own rows, run I (tt / ss_cold / ss_hot / ff_hot):
 
 | row | limit | tt | ss_cold | ss_hot | ff_hot | state |
 |---|---|---|---|---|---|---|
@@ -108,22 +106,26 @@ The project's own rows, run H (tt / ss_cold / ss_hot / ff_hot):
 | noise_sndr (dB, .noise estimate) | >= 59 | 59.60 | 60.03 | 59.49 | 59.15 | met |
 | ota_sum_saturation (mV) | >= 50 | 66.3 | 57.1 | 63.0 | 55.6 | met |
 | ota_sum_settling (%) | <= 3 | 1.25 | 2.84 | 2.51 | 1.23 | met |
-| seq_seqck_slack (ns) | >= 0 | 0.620 | 0.163 | 0.415 | 0.623 | met |
+| seq_seqck_slack (ns) | >= 0 | 0.618 | 0.164 | 0.417 | 0.623 | met |
+| seq_orst_after, seq_orst_before (ns) | >= 0 | 0.254, 0.739 | 0.338, 0.947 | 0.348, 0.967 | 0.199, 0.605 | met |
 | switch_ron (ohm, ss_cold) | <= 150 | | 136.9 | | | met |
 | comparator_kick (mV) | <= 3 | 1.56 | 1.56 | 1.25 | 1.56 | met |
 | comparator_high/low_nominal (mV) | +-12 | -2.93 / +2.93 | -2.93 / +2.93 | -2.93 / +2.93 | -2.93 / +2.93 | met |
 | loop_op, loop_sum_op, noise_op, offset_op, comparator_ok | >= 1 | 1 | 1 | 1 | 1 | met |
 
-signoff/mdac1_core.toml in run H: drc and lvs pass, pex, the layout fault caught by lvs;
+signoff/mdac1_core.toml in run I: drc and lvs pass, pex, the layout fault caught by lvs;
 core_gain_error 0.134 / 0.119 / 0.169 % at tt / ss_cold / ff_hot on the extraction (open,
 docs/failures.md 75). The crossings are in docs/crossings.md. held_diff_mv and ota_main's
 output-CM move on the extraction are the residue figures still open; their causes are not found
 (docs/failures.md 62, 70).
 
-Bench times of run H (sum of its runs and the longest, in seconds): technique 4160 / 1135,
-residue 3271 / 837, startup 3142 / 831, offset (204 runs) 2040 / 16, comparator (204 runs) 1468 /
-9, residue26 737, the ORST fault's residue26 run 585, ota_sum 73, loop, loop_sum, noise and switch
-under 30 together; 15,572 core-seconds in 454 runs, 49.0 minutes for the whole `.ci/run`.
+Bench times of run I (sum of its runs and the longest, in seconds): technique 4596 / 1200,
+residue 3531 / 931, startup 2788 / 727, offset (204 runs) 1667 / 14, comparator (204 runs) 1285 /
+8, residue26 848, ota_sum 68, the faults' runs 68, loop, loop_sum, noise and switch under 30
+together; 14,878 core-seconds in 453 runs, 39.1 minutes for the whole `.ci/run` (the faults 102
+s). Run H, on commit c00f07b with the same benches but for the startup bench's tolerances and
+the ORST fault's bench (docs/failures.md 76), took 49.0 minutes. On this machine the same
+startup run took from 317 to 727 s at different times (note 76), so these times vary as much.
 
 ## Commands
 
@@ -145,7 +147,8 @@ everything that failed is listed, with its reason, in `signoff/pending`.
   `cells/bhapre.spice` is the top, .included by the benches
 - `logic/seq.sv` the bank sequencer (synthesisable SystemVerilog, run in ngspice by d_cosim with Icarus);
   `flow/seq/` its synthesis (yosys), sizing (OpenROAD) and timing and power (OpenSTA), run by the
-  signoff bench seq_timing (scripts/seq_timing.py) against the gap windows simulated from clkgen
+  signoff bench seq_timing (scripts/seq_timing.py) against the gap windows simulated from clkgen,
+  which also times clkgen's ORST against the switch gates
 - `layout/mdac1_core.tcl` the MDAC1 core, drawn by Magic with the kit's device generators;
   `signoff/mdac1_core.toml` its drc, lvs, pex and core row
 - `benches/` plain ngspice decks, one a row group; `benches/gate_monitor.inc` the gate-order monitor

@@ -30,7 +30,7 @@ bench, RESIDUE_WARMUP of scripts/make_cases.py) and sample 6 (technique bench). 
 reset the residues and ota_sum's pre-charge start later. The startup bench ramps VDD, REFP, REFN
 and VCM from 0 over 50 ns and releases RSTN 3.5 slots (175 ns) after the ramp, while the bias is
 still settling; its residues are within 1.2 mV of their settled error from sample 4 / 9 / 8 / 6
-at tt / ss_cold / ss_hot / ff_hot (first_ok_slot, run H of the README), against the startup row's
+at tt / ss_cold / ss_hot / ff_hot (first_ok_slot, run I of the README), against the startup row's
 limit of 8, missed at ss_cold (signoff/pending). No bench of the project starts from a power-up
 with the 2 us reset of the RSTN row.
 
@@ -77,8 +77,8 @@ Cs = Cf = 0.75 pF, a 2.375 pF load, Cc = 0.5 pF, a two-stage folded-cascode Mill
 ## Power
 
 Total VDD power at 20 MS/s over the residue bench's counted samples (its code-crossing
-sequence; residue.power_mw, MDAC1 core extracted): 2.34 mW at tt (run H of the README; the row's
-limit is 3 mW, set at typical). Run H recorded the power at tt only, so no figure is given here
+sequence; residue.power_mw, MDAC1 core extracted): 2.34 mW at tt (run I of the README; the row's
+limit is 3 mW, set at typical). Run I recorded the power at tt only, so no figure is given here
 for ss_cold, ss_hot and ff_hot on the extracted core. The split among the blocks was not measured
 in the IP; the block benches gave about 1.03 mW for ota_main and 0.41 mW for ota_sum at tt
 (earlier block runs, schematic).

@@ -640,26 +640,30 @@ still missed after three recorded attempts says so.
     The residue rows, which this gain enters, are met on the same extraction (err_mv 0.29-0.59
     mV); the row stays listed.
 76. **CI ran out of its 7200 s (stop 14: signoff/bhapre.toml was planting its faults when the
-    limit came).** Run H took 49.0 minutes on 8 cores; the CI machine ran the same benches
-    slower, by a factor that its log does not give (the spec group ended inside the limit, the
-    faults did not). The speed of this kind of machine also varies over time: the same startup
-    run at tt took 369 s at one time and 560 s at another, with the same figures. Cause: two
-    parts of the run left most cores idle. The ORST fault's residue26 run (585 s in run H) ran
-    alone after every other check, since signoff plants the faults last; and the four startup
-    runs (up to 831 s in run H), queued behind the 408 mismatch runs of the comparator and
-    offset rows, were the last runs of the spec group. Fix: (1) the ORST fault is judged on
-    clkgen's ORST against an enabled drv's G on each gap net (bench seq_timing, rows
-    seq_orst_after and seq_orst_before, about a minute for four corners): orst_after_ns 0.254 /
-    0.338 / 0.348 / 0.199 ns at tt / ss_cold / ss_hot / ff_hot, -1.348 ns at tt and -1.735 ns at
-    ss_cold in a patched copy. residue26_held, which it was judged on before, fails without the
-    patch, so the fault had caught nothing. The enabled drv replaces one of the EN = 0 loads on
-    each gap net and moved seq_timing's other figures by a few ps (seqck_slack_ns 0.6195 to
-    0.6175 at tt), and c_en_ff from 1.894 to 2.225 fF at tt, though nothing changed at the drv
-    it is measured on (likely the time steps of the charge it integrates over a 0.1 ns edge; not
-    checked). (2) The startup bench runs at reltol 1e-3 and trtol 3, as the residue benches. At
-    tt and ss_cold, run side by side on this tree: 369-371 s a run against 581-745 s at reltol
-    1e-4 and trtol 7; first_ok_slot 4 and 9 in both; the residue errors of the settled samples
-    (from sample 4 at tt, 8 at ss_cold) within 40 uV, those before (1.7 to 626 mV) within 0.18
-    mV but for sample 0 at tt (74.3 against 76.9 mV); the printed output CM of ota_main within
-    2.1 mV (-370.69 against -372.74 mV at ss_cold). Tried and not used: trtol 7 at reltol 1e-3
-    (278 s; residue errors within 71 uV, CM within 7.5 mV).
+    limit came).** Run H (the `.ci/run` of commit c00f07b) took 49.0 minutes on 8 cores; the CI
+    machine ran the same benches slower, by a factor that its log does not give (the spec group
+    ended inside the limit, the faults did not). The speed of this kind of machine also varies
+    over time: the same startup run at tt, with the same figures, took 369, 560, 727 (in run I
+    of the README) and 317 s at four times within two hours (its tolerances written in the deck
+    or as its parameters, which run alike: 317 and 325 s side by side). Cause: two parts of the
+    run kept few of the cores busy. The ORST fault's residue26 run (585 s in run H) ran alone
+    after every other check, since signoff plants the faults last; and the four startup runs (up
+    to 831 s in run H), queued behind the 408 mismatch runs of the comparator and offset rows,
+    were the last runs of the spec group. Fix: (1) the ORST fault is judged on clkgen's ORST
+    against an enabled drv's G on each gap net (bench seq_timing, rows seq_orst_after and
+    seq_orst_before, about a minute for four corners): orst_after_ns 0.254 / 0.338 / 0.348 /
+    0.199 ns at tt / ss_cold / ss_hot / ff_hot, -1.348 ns at tt and -1.735 ns at ss_cold in a
+    patched copy. residue26_held, which it was judged on before, fails without the patch, so the
+    fault had caught nothing. The enabled drv replaces one of the EN = 0 loads on each gap net
+    and moved seq_timing's other figures by a few ps (seqck_slack_ns 0.6195 to 0.6175 at tt),
+    and c_en_ff from 1.894 to 2.225 fF at tt, though nothing changed at the drv it is measured
+    on (likely the time steps of the charge it integrates over a 0.1 ns edge; not checked). (2)
+    The startup bench runs at reltol 1e-3 and trtol 3, as the residue benches. At tt and
+    ss_cold, run side by side on this tree: 369-371 s a run against 581-745 s at reltol 1e-4 and
+    trtol 7 (tt, ss_cold); first_ok_slot 4 and 9 in both; the residue errors of the settled
+    samples (from sample 4 at tt, 8 at ss_cold) within 40 uV, those before (1.7 to 626 mV)
+    within 0.18 mV but for sample 0 at tt (74.3 against 76.9 mV); the printed output CM of
+    ota_main within 2.1 mV (-370.69 against -372.74 mV at ss_cold). Tried and not used: trtol 7
+    at reltol 1e-3 (278 s; residue errors within 71 uV, CM within 7.5 mV). With both, the whole
+    `.ci/run` took 39.1 minutes on this machine (run I of the README, commit 08c7009; the faults
+    102 s), over the 30 minutes that the specification aims at (signoff/pending, signoff_time).
