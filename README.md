@@ -124,8 +124,10 @@ residue 3531 / 931, startup 2788 / 727, offset (204 runs) 1667 / 14, comparator 
 8, residue26 848, ota_sum 68, the faults' runs 68, loop, loop_sum, noise and switch under 30
 together; 14,878 core-seconds in 453 runs, 39.1 minutes for the whole `.ci/run` (the faults 102
 s). Run H, on commit c00f07b with the same benches but for the startup bench's tolerances and
-the ORST fault's bench (docs/failures.md 76), took 49.0 minutes. On this machine the same
-startup run took from 317 to 727 s at different times (note 76), so these times vary as much.
+the ORST fault's bench (docs/failures.md 76), took 49.0 minutes. Run J, the same on commit
+d7cef07 (which changed only documents), took 32.5 minutes (12,832 core-seconds; the spec rows
+1788 s, startup up to 489 s, technique up to 1042 s), with the same figures. On this machine the
+same startup run took from 317 to 727 s at different times (note 76), so these times vary as much.
 
 ## Commands
 

@@ -666,4 +666,5 @@ still missed after three recorded attempts says so.
     ota_main within 2.1 mV (-370.69 against -372.74 mV at ss_cold). Tried and not used: trtol 7
     at reltol 1e-3 (278 s; residue errors within 71 uV, CM within 7.5 mV). With both, the whole
     `.ci/run` took 39.1 minutes on this machine (run I of the README, commit 08c7009; the faults
-    102 s), over the 30 minutes that the specification aims at (signoff/pending, signoff_time).
+    102 s) and 32.5 minutes in run J (commit d7cef07), over the 30 minutes that the
+    specification aims at (signoff/pending, signoff_time).
