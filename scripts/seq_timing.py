@@ -8,7 +8,8 @@ project root, in $SIGNOFF_DIR:
      with the design's loads (DESIGN_EN_FF a drv input): one netlist for every corner;
   2. OpenSTA reads the Liberty pin capacitance on SEQCK, DH and DL (flow/seq/sta.tcl);
   3. ngspice runs flow/seq/windows.sp with the corner's $SIGNOFF_HEADER and $SIGNOFF_NETLIST:
-     the seqck and d windows, the edges of SEQCK, DH and DL, a drv cell's EN capacitance
+     the seqck and d windows, ORST against an enabled drv's G on each gap net, the edges of
+     SEQCK, DH and DL, a drv cell's EN capacitance
      (the gap nets and SEQCK loaded with their drv inputs and the wire estimates of
      cells/bhapre.spice);
   4. Icarus runs tests/logic/seq_tb.sv on the synthesised netlist (its self-check must pass)
@@ -16,8 +17,7 @@ project root, in $SIGNOFF_DIR:
   5. OpenSTA again, with those edges and loads: the worst SEQCK-to-q and DH/DL-to-q delays and
      report_power from the VCD (SEQCK and CLK at 20 MHz, the bench's 400 slots).
 Prints as "name = number": seqck_slack_ns, d_slack_ns, seq_delay_max_ns, seq_power_mw,
-orst_after_ns, orst_before_ns (step 3: ORST against an enabled drv's G on each gap net) and the
-figures behind them. Exits non-zero when a tool, a file or a figure is missing.
+orst_after_ns, orst_before_ns and the figures behind them. Exits non-zero when a tool, a file or a figure is missing.
 
 Liberty: the nearest pessimistic one of the kit for each signoff corner (CORNER_LIB); sizing
 always with SIZE_LIB.

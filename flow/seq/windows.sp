@@ -1,11 +1,17 @@
 seq_timing windows: the sequencer's time budgets from clkgen, the ladder and both comparators
-* Measures, at the simulated corner, the time the synthesised sequencer (flow/seq) has:
+* Measures, at the simulated corner, the time the synthesised sequencer (flow/seq) has, and
+* ORST's place in the gap:
 *   seqck window = t(first fall of GAPE, GAPL, GAPM) - t(SEQCK rise), the enables that SEQCK
 *                  moves must be at their drv cells before the gap ends (design review R6);
 *   d window     = t(GAPD fall) - t(decision valid), the decision-dependent enables (tp, tm,
 *                  tz of the sum banks, combinational from DH and DL) are due by GAPD's end;
 *   seqck lead   = t(SEQCK rise) - t(last rise of GAPE, GAPL, GAPM, GAPD): an enable may move
-*                  only once every gap has risen (the early side; printed as seqck_lead_ns).
+*                  only once every gap has risen (the early side; printed as seqck_lead_ns);
+*   orst after   = t(ORST rise) - t(last fall of the enabled drv's G on the four gap nets at the
+*                  gap's start), and orst before = t(first rise of those G at the gap's end) -
+*                  t(ORST fall): ORST is on only while every switch gate is off (design review
+*                  R2; 'on' above 20 % of VDD, as the gate-order monitor); the smallest of the
+*                  five slots of the timing run;
 * and what the sequencer's timing needs from the circuit around it: the 20-80 % edges of SEQCK,
 * DH and DL into their standard-cell loads, and the capacitance of a drv cell's EN input.
 * Run by scripts/seq_timing.py, which puts the corner's header and cells (signoff's
@@ -21,10 +27,6 @@ seq_timing windows: the sequencer's time budgets from clkgen, the ladder and bot
 * instance with m = that count - 1 and EN = 0: the NOR's output A then stays low, so the GAP input
 * carries no Miller charge from A, the lighter load; the gaps end earlier and the window is the
 * shorter one. GAPE, GAPL, GAPM, GAPD and SEQCK also carry the wire estimates of cells/bhapre.spice.
-* ORST against the switch gates (design review R2, with the gate-order monitor's 20 % of VDD as
-* 'on'): orst_after = ORST's rise - the last fall of the enabled drv's G on the four gap nets at the
-* gap's start; orst_before = the first rise of those G at the gap's end - ORST's fall; the
-* smallest over the five slots of the timing run.
 * SEQCK, DH and DL carry the Liberty pin capacitance of the sequencer's inputs on them (from
 * OpenSTA, on the synthesised netlist). ORST, CK, CKB carry clkgen's own load estimates (60 fF);
 * they set no window.

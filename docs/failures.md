@@ -667,4 +667,5 @@ still missed after three recorded attempts says so.
     at reltol 1e-3 (278 s; residue errors within 71 uV, CM within 7.5 mV). With both, the whole
     `.ci/run` took 39.1 minutes on this machine (run I of the README, commit 08c7009; the faults
     102 s) and 32.5 minutes in run J (commit d7cef07), over the 30 minutes that the
-    specification aims at (signoff/pending, signoff_time).
+    specification aims at: still missed after three recorded attempts (notes 37, 71-74 and this
+    one; signoff/pending, signoff_time).
